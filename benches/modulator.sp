@@ -1,0 +1,46 @@
+jarrah-loop modulator: 0.3 V DC at code 16 from a supply ramp
+
+.param vdiff = 0.3
+.param cal = 0
+.param bit4 = 1
+.param bit3 = 0
+.param bit2 = 0
+.param bit1 = 0
+.param bit0 = 0
+
+.include benches/whole_circuit.inc
+
+* looser time-step control keeps the 160-cycle run near 4 CPU minutes
+.options klu trtol=20 chgtol=1e-13
+
+.save v(vsup) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) i(Vsup) i(Vrefp) i(Vrefn)
+
+.control
+tran 1n 31.3u uic
+
+* 32 cycles of settling from the start of the ramp, then 128 cycles
+let tclk = 195.3125e-9
+let tstart = 32 * tclk + tclk/2
+let tstop = 160 * tclk + tclk/2
+let psup = -v(vsup) * i(Vsup)
+meas tran pavg avg psup from=$&tstart to=$&tstop
+let power = pavg * 1e3
+echo "power_mw = $&power"
+
+* reference current while the loop starts
+let irefp_abs = abs(i(Vrefp))
+let irefn_abs = abs(i(Vrefn))
+meas tran irefp_peak max irefp_abs from=0 to=5u
+meas tran irefn_peak max irefn_abs from=0 to=5u
+let refpeak = 1e3 * irefp_peak
+if irefn_peak > irefp_peak
+  let refpeak = 1e3 * irefn_peak
+end
+echo "startup_ref_peak_ma = $&refpeak"
+
+linearize v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+.endc
+.end

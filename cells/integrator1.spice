@@ -1,0 +1,166 @@
+* first integrator: Cs1 = 1 pF a side, input and DAC on one capacitor, 5-bit trim bank
+.subckt integrator1 vinp vinn refp refn vcm vcmi vtrp vtrn p1 p1b p1d p1db p2 p2b p2d p2db
++ dp dpb dn dnb smpin smpinb smpcm smpcmb trp4 trp3 trp2 trp1 trp0 trn4 trn3 trn2 trn1 trn0
++ ib x1p x1n vdd vss
+
+* amplifier and common-mode loop
+* sump is the OTA's inverting input for x1p, so charge from the P path raises x1p
+Xota sumn sump x1p x1n cmc cmref ib vdd vss ota1
+Xcmfb x1p x1n cmc cmref vcm p1 p1b p2 p2b vdd vss cmfb
+
+* integrating capacitors
+* Ci1 = 96 units of 50 fF = 4.8 pF (a1 = 20/96), top plate on the summing node
+XCi1p sump x1p sky130_fd_pr__cap_mim_m3_1 w=48.84 l=48.84
+XCi1n sumn x1n sky130_fd_pr__cap_mim_m3_1 w=48.84 l=48.84
+
+* sampling capacitors, 20 units of 50 fF
+XCs1p tsp bsp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCs1n tsn bsn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* input and cal short, bootstrapped because both sit near mid-rail
+Xinp vinp bsp smpin smpinb vdd vss bootsw
+Xinn vinn bsn smpin smpinb vdd vss bootsw
+Xcalp vcm bsp smpcm smpcmb vdd vss bootsw
+Xcaln vcm bsn smpcm smpcmb vdd vss bootsw
+
+* DAC, PMOS at refp and NMOS at refn
+* PMOS at 4.5 times the NMOS width, so both are near 0.63 kOhm at tt. The summing-node
+* common mode drifts early in phase 2 and draws current through Cs1, and unequal switch
+* resistance would turn that into a slow differential tail on x1.
+XMdpp bsp dpb refp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMdnp bsp dn refn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdpn bsn dp refn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdnn bsn dnb refp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* top plates, vcmi in phase 1, summing node in phase 2
+XMtp1 tsp p1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn1 tsn p1 vcmi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtp2 tsp p2 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn2 tsn p2 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* trim outer plates
+* bank a steps vtrp to vtrn and bank b the other way; low-Vt because the taps sit at 0.63 and 0.72 V
+XMtoa1 toa p1d vtrp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtoa2 toa p2d vtrn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtob1 tob p1d vtrn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtob2 tob p2d vtrp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim units
+* Cu = 1.03 um square, 2.78 fF with the model's edge term, so one code moves
+* 4 x 90 mV x Cu = 1 mV x Cs1 at the input
+* bank a bit 0
+XCta0_1 tia0 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank a bit 1
+XCta1_1 tia1 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta1_2 tia1 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank a bit 2
+XCta2_1 tia2 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta2_2 tia2 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta2_3 tia2 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta2_4 tia2 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank a bit 3
+XCta3_1 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_2 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_3 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_4 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_5 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_6 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_7 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta3_8 tia3 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank a bit 4
+XCta4_1 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_2 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_3 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_4 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_5 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_6 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_7 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_8 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_9 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_10 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_11 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_12 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_13 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_14 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_15 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCta4_16 tia4 toa sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank b bit 0
+XCtb0_1 tib0 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank b bit 1
+XCtb1_1 tib1 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb1_2 tib1 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank b bit 2
+XCtb2_1 tib2 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb2_2 tib2 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb2_3 tib2 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb2_4 tib2 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank b bit 3
+XCtb3_1 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_2 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_3 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_4 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_5 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_6 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_7 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb3_8 tib3 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+* bank b bit 4
+XCtb4_1 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_2 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_3 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_4 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_5 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_6 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_7 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_8 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_9 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_10 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_11 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_12 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_13 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_14 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_15 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+XCtb4_16 tib4 tob sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03
+
+* trim inner plates
+* bit set: bank a into sump and bank b into sumn; bit clear: crossed
+XMia0r tia0 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia0p tia0 trp0 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia0n tia0 trn0 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib0r tib0 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib0p tib0 trp0 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib0n tib0 trn0 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia1r tia1 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia1p tia1 trp1 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia1n tia1 trn1 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib1r tib1 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib1p tib1 trp1 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib1n tib1 trn1 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia2r tia2 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia2p tia2 trp2 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia2n tia2 trn2 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib2r tib2 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib2p tib2 trp2 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib2n tib2 trn2 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia3r tia3 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia3p tia3 trp3 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia3n tia3 trn3 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib3r tib3 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib3p tib3 trp3 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib3n tib3 trn3 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia4r tia4 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia4p tia4 trp4 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMia4n tia4 trn4 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib4r tib4 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib4p tib4 trp4 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMib4n tib4 trn4 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire estimate
+Cw_sump sump vss 25f
+Cw_sumn sumn vss 25f
+Cw_x1p x1p vss 40f
+Cw_x1n x1n vss 40f
+Cw_bsp bsp vss 30f
+Cw_bsn bsn vss 30f
+Cw_toa toa vss 15f
+Cw_tob tob vss 15f
+.ends integrator1

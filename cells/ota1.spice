@@ -1,0 +1,57 @@
+* ota1
+.subckt ota1 inp inn outp outn cmc cmref ib vdd vss
+
+* local bias
+XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.25 uA per unit from the 10 uA at ib; l=2 for output resistance and matching
+XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* sink unit at the sinks' current density
+XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* weak diode puts the folding nodes at 0.24 to 0.34 V over the corners
+XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* weak diode leaves 0.26 to 0.35 V across the loads
+
+* input pair
+XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=128 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 160 uA, l=2 like every current source on ib so the ratios hold
+XMinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* body on the tail keeps the low-Vt pair inside 1.71 V at -40 C; 48/1 gives
+* 0.57 mS at ss_hot and keeps the folding pole clear of a 45 MHz loop
+
+* folding sinks
+XMsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=88 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcmcp foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=88 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcmcn foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 130 uA a side, 2080 um2 a side against flicker; a sixth of it on cmc
+
+* cascodes
+XMncp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpcp outp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMpcn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMloadp loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadn loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 50 uA a side, so each side can slew 50 uA
+
+* cmref replica
+XMrtail rtail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrinp rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMrinn rfold inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMrcmc rfold cmref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMrnc cmref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrpc cmref vbpc rload vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMrload rload ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one eighth of a half circuit; its cmc sink is a cascoded diode, so cmref is the
+* gate level that balances a half circuit
+
+* wire estimate
+Cwoutp outp vss 20f
+* wire estimate
+Cwoutn outn vss 20f
+.ends

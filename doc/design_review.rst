@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed once before design work, and a second set of cases came from a
+later reading of the plan and the specification. Each finding below is a case that
+breaks the plan as first written, with its severity, the fix taken and the test or run
+that covers it now. Where the part is not built yet the finding says so, and the part
+is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The switched-capacitor CMFB had no reference for cmc, so Cc held 0 V and the
+       outputs sat where the controlled sinks balanced (about 0.7 V at tt).
+     - serious
+     - The OTA carries a replica half circuit that gives cmref, and Cr is charged
+       between vcm and cmref in phase 1.
+     - ``startup`` row on the modulator bench at every corner; the held-phase AC and
+       noise benches stop when an output common mode is 20 mV from vcm.
+   * - R2
+     - A transmission gate passing 0.9 V has no channel at ss_cold, which breaks input
+       sampling, the cal short and the Cs2 sampling of x1.
+     - serious
+     - Bootstrapped switches (``bootsw``) on the input, cal, Cs2 and Cd2 paths to
+       mid-rail nodes; single devices at refp, refn and vcmi.
+     - ``switches`` bench (``make switches``) at every corner. Not yet covered: the
+       trim bench with cal at vcm at ss_cold, and the crossing runs outside CI.
+   * - R3
+     - A standard pfet_01v8 input pair needs about 2.0 V at ss_cold.
+     - serious
+     - pfet_01v8_lvt pair in its own n-well tied to the tail, vcmi at 0.54 V.
+     - ``ota1_gain`` and ``ota1_phase_margin`` rows at every corner; ``ota1_loop``
+       prints the tail's drain-source voltage.
+   * - R4
+     - The trim unit ignored the MIM edge capacitance, so the step was 1.31 mV.
+     - serious
+     - Cu is a 1.03 um square, 2.78 fF with the model's edge term.
+     - Not covered yet: the trim bench and the ``offset_after_trim`` row are not
+       built.
+   * - R5
+     - The settling budget took too small a load and missed the wrong-way kick of
+       the feedthrough.
+     - serious
+     - OTA1 sized for about 2 pF and gm of at least 400 uS (about 320 uA).
+     - ``settling`` row on the ``settle`` bench at every corner (schematic until the
+       integrator is drawn).
+   * - R6
+     - The held-phase AC and noise benches have no DC path at the summing nodes and
+       cmc, so leakage sets the operating point with no error from ngspice.
+     - serious
+     - Bench DC paths (1 GH across each Ci with a 0.36 V shift, a servo on cmc, and a
+       DC hold on every boost capacitor); each bench stops when an output common
+       mode is 20 mV from vcm or the differential output 20 mV from zero.
+     - ``ota1_loop``, ``ota2_loop``, ``cm_loop`` and ``noise`` benches; ``make dcpath``
+       runs the noise bench on a copy without the DC path across Ci1 and requires it
+       to stop.
+   * - R7
+     - The weighted mean carries up to 0.8 % of full scale from the integrator states
+       at the window ends, so a model started from reset can miss agreement.
+     - serious
+     - The model starts at cycle 32 from the transistor run's x1 and x2.
+     - Not covered yet: the model and the agreement bench are not built. The
+       modulator bench already records x1 and x2 for it.
+   * - R8
+     - A StrongARM left at q = qb = 1 at power-up closes both DAC switches.
+     - minor
+     - dp = p2d and q and not qb, dn = p2d and qb and not q, in ``swdrive``.
+     - The modulator bench prints the peak reference current during start-up
+       (``startup_ref_peak_ma``).
+   * - R9
+     - 70 % of a +/-1 V range is 78 % of the real +/-0.9 V one.
+     - minor
+     - The coefficient script takes twice the smaller one-sided swing.
+     - Tcl test with unequal one-sided ranges in both orders.
+   * - R10
+     - The noise allocation did not close and missed the aliased white noise.
+     - minor
+     - Budget reallocated; the white floor is folded by the closed-loop bandwidth
+       and divided by OSR, and each term is printed.
+     - ``noise`` row. The row is missed on the schematic, see ``doc/failures.rst``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Nothing runs the trim and cal controls through ``swdrive`` on transistors, so
+       an inverted trim bit or a dead cal control passes every row.
+     - serious
+     - A whole-circuit bench with cal = 1 at codes 0 and 31.
+     - ``trim_path`` bench with the rows ``trim_path_code0`` and
+       ``trim_path_code31`` (means near -1.72 % and +1.72 % of full scale).
+       The trim bench through ``swdrive`` is not built yet.
+   * - S2
+     - The model has no distortion, so a first integrator whose gain falls at large
+       x1 passes the SNDR row while the real SNDR is about 77 dB.
+     - serious
+     - The model's first integrator will take a curve fitted to integrator1's charge
+       per cycle, measured through its input switches at several input and x1 levels
+       with both DAC signs.
+     - Not built yet: the model is listed in ``signoff/pending`` with this rule.
+   * - S3
+     - offset_after_mv was not defined as a magnitude, so a negative residual of any
+       size passes a row with only an upper limit.
+     - serious
+     - offset_after_mv is the absolute residual of each sample, and the worst sample
+       is the largest magnitude.
+     - Not built yet: the trim bench is listed in ``signoff/pending`` with this rule
+       and a test with a large negative offset.
+   * - S4
+     - Phase margin was measured in phase 2 only, but in phase 1 Cs1 and the trim
+       bank leave the summing node and the loop is faster.
+     - serious
+     - ``ota1_loop`` and ``ota2_loop`` hold each phase with the load that it connects
+       (Cs2 on OTA1 in phase 1, the comparator on OTA2) and print the lower margin.
+     - ``ota1_phase_margin`` and ``ota2_phase_margin`` rows.

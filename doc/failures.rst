@@ -1,0 +1,6 @@
+Design failures
+===============
+
+Each failure met while building the modulator, with its cause and the fix. Figures
+name the run that showed them.
+

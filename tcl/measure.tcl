@@ -1,0 +1,143 @@
+# Waveform measurements shared by the bench scripts
+
+namespace eval ::measure {}
+
+# Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+# Returns a dict from column name to a list of numbers.
+proc ::measure::read_columns {path} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path line $number has [llength $fields] fields, expected $width"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: $path line $number: '$field' is not a number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+# Value of a column at time t, linearly interpolated
+proc ::measure::sample {times values t} {
+    set count [llength $times]
+    if {$count == 0 || $count != [llength $values]} {
+        error "measure: sample needs equal, non-empty time and value lists"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t is outside the record [lindex $times 0] .. [lindex $times end]"
+    }
+
+    # bisection for the last time at or before t
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Triangular weights 1, 2 .. n/2, n/2 .. 1 for an even n
+proc ::measure::triangle_weights {n} {
+    if {$n < 2 || $n % 2} {
+        error "measure: triangular window needs an even length, got $n"
+    }
+    set weights {}
+    for {set i 1} {$i <= $n / 2} {incr i} {
+        lappend weights $i
+    }
+    for {set i [expr {$n / 2}]} {$i >= 1} {incr i -1} {
+        lappend weights $i
+    }
+    return $weights
+}
+
+# Triangular-weighted mean of a bitstream given as +1/-1
+proc ::measure::weighted_mean {bits} {
+    set weights [triangle_weights [llength $bits]]
+    set sum 0.0
+    set total 0.0
+    foreach bit $bits weight $weights {
+        if {$bit != 1 && $bit != -1} {
+            error "measure: bit '$bit' is not +1 or -1"
+        }
+        set sum [expr {$sum + $weight * $bit}]
+        set total [expr {$total + $weight}]
+    }
+    return [expr {$sum / $total}]
+}
+
+# Logic level to +1/-1 by the mid-supply threshold; a level within 10% of vdd of
+# the threshold is an error, because dout should be settled when it is sampled
+proc ::measure::to_bit {level vdd} {
+    if {abs($level - $vdd / 2.0) < 0.4 * $vdd} {
+        error "measure: logic level $level V is not settled at vdd $vdd V"
+    }
+    return [expr {$level > $vdd / 2.0 ? 1 : -1}]
+}
+
+# Time of the first sample after which every sample stays within tol of target.
+# Fails when the last sample is still outside.
+proc ::measure::settle_time {times values targets tol} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]
+            || [llength $times] != [llength $targets]} {
+        error "measure: settle_time needs equal, non-empty lists"
+    }
+    set settled {}
+    foreach t $times value $values target $targets {
+        if {abs($value - $target) > $tol} {
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled $t
+        }
+    }
+    if {$settled eq {}} {
+        error "measure: the last sample is still more than $tol from its target"
+    }
+    return $settled
+}
+
+# Decisions of clock cycles first .. first+count-1 from a dout record. The
+# decision of the rising edge at (n + 1/2) tclk is read at the falling edge after it.
+proc ::measure::bitstream {columns vdd tclk first count} {
+    if {![dict exists $columns time] || ![dict exists $columns v(dout)]} {
+        error "measure: the record has no time or v(dout) column"
+    }
+    set times [dict get $columns time]
+    set levels [dict get $columns v(dout)]
+    set bits {}
+    for {set n $first} {$n < $first + $count} {incr n} {
+        lappend bits [to_bit [sample $times $levels [expr {($n + 1) * $tclk}]] $vdd]
+    }
+    return $bits
+}

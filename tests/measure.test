@@ -1,0 +1,94 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+test triangle-4 {weights rise then fall} {
+    measure::triangle_weights 4
+} {1 2 2 1}
+
+test triangle-odd {an odd window is refused} -body {
+    measure::triangle_weights 5
+} -returnCodes error -match glob -result {*even length*}
+
+test mean-all-high {all ones give +1} {
+    measure::weighted_mean {1 1 1 1 1 1}
+} 1.0
+
+test mean-all-low {all minus ones give -1} {
+    measure::weighted_mean {-1 -1 -1 -1}
+} -1.0
+
+test mean-edge-weight {a lone +1 at the window edge weighs 1 of 6} {
+    # uniform weights would give -0.5 and a swapped window -1/3
+    format %.6f [measure::weighted_mean {1 -1 -1 -1}]
+} -0.666667
+
+test mean-inner-weight {a lone +1 inside the window weighs 2 of 6} {
+    format %.6f [measure::weighted_mean {-1 1 -1 -1}]
+} -0.333333
+
+test mean-bad-bit {a 0/1 stream is refused} -body {
+    measure::weighted_mean {1 0 1 0}
+} -returnCodes error -match glob -result {*not +1 or -1*}
+
+test sample-interpolates {halfway between two points} {
+    measure::sample {0 1 2} {0 10 20} 1.5
+} 15.0
+
+test sample-outside {a time outside the record fails} -body {
+    measure::sample {0 1 2} {0 10 20} 2.5
+} -returnCodes error -match glob -result {*outside the record*}
+
+test bit-high {a high level is +1} {
+    measure::to_bit 1.75 1.8
+} 1
+
+test bit-low {a low level is -1} {
+    measure::to_bit 0.02 1.8
+} -1
+
+test bit-unsettled {a mid-rail level fails} -body {
+    measure::to_bit 0.9 1.8
+} -returnCodes error -match glob -result {*not settled*}
+
+test settle-ringing {the last excursion sets the time} {
+    measure::settle_time {0 1 2 3 4} {1 0 0.5 0.05 0} {0 0 0 0 0} 0.1
+} 3
+
+test settle-target-moves {targets are taken sample by sample} {
+    measure::settle_time {0 1 2} {0.9 0.9 0.9} {0.5 0.89 0.91} 0.02
+} 1
+
+test settle-never {a record that ends outside fails} -body {
+    measure::settle_time {0 1 2} {0 0 1} {0 0 0} 0.1
+} -returnCodes error -match glob -result {*still more than*}
+
+test read-good {columns by name} {
+    set columns [measure::read_columns [file join $cases wrdata_good.dat]]
+    list [dict keys $columns] [lindex [dict get $columns v(dout)] 1]
+} {{time v(dout) v(x1p)} 1.800000e+00}
+
+test read-garbled {a field that is no number fails} -body {
+    measure::read_columns [file join $cases wrdata_garbled.dat]
+} -returnCodes error -match glob -result {*line 3*not a number*}
+
+test read-short-row {a short row fails} -body {
+    measure::read_columns [file join $cases wrdata_short_row.dat]
+} -returnCodes error -match glob -result {*line 3 has 2 fields*}
+
+test read-missing {a missing file fails} -body {
+    measure::read_columns [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test bitstream-edges {each decision is read at the falling edge after its rising edge} {
+    # rising edges at 0.5 and 1.5, falling at 1 and 2; dout high from 0.6 to 1.4 only
+    set columns [dict create time {0 0.6 0.61 1.4 1.41 2.5} v(dout) {0 0 1.8 1.8 0 0}]
+    measure::bitstream $columns 1.8 1.0 0 2
+} {1 -1}
+
+test bitstream-no-dout {a record without dout fails} -body {
+    measure::bitstream [dict create time {0 1}] 1.8 1.0 0 1
+} -returnCodes error -match glob -result {*no time or v(dout)*}
+
+cleanupTests
