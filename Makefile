@@ -1,22 +1,26 @@
 # jarrah-loop: benches, tests and sign-off
 
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all test tcltest dcpath signoff coefficients switches pending
+.PHONY: all test tcltest dcpath signoff coefficients switches pending summary
 
 all:
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
 
-test: tcltest dcpath signoff pending
+test: tcltest dcpath signoff pending summary
 
 tcltest:
-	tclsh tests/all.tcl
+	@mkdir -p build
+	tclsh tests/all.tcl | tee build/tcltest.log
 
 # the AC and noise benches must stop when their DC path is lost
 dcpath:
-	tclsh tests/dcpath.tcl
+	@mkdir -p build
+	tclsh tests/dcpath.tcl | tee build/dcpath.log
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \
@@ -35,3 +39,8 @@ switches:
 	@set -e; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/jarrah_loop.toml switches --corner $$corner; \
 	done
+
+# one closing line for the project's own tests; the sign-off verdict is printed above it
+summary:
+	@tclsh tests/summary.tcl build/tcltest.log build/dcpath.log
+

@@ -7,10 +7,10 @@ XCcn outn cmc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * 0.3 pF each; small beside the ota2 load, large enough against ota1's cmc gates
 
 * refresh caps
-XCrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCrn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* 0.15 pF each, half of Cc, so the output common mode is within 20 mV of vcm
-* 18 cycles after the start of a 1 us supply ramp with ota1's 3.6 pF on cmc
+XCrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCrn rtopn rbotn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* 0.3 pF each, equal to Cc; a smaller Cr left the output common mode recovering
+* at about 0.8 per cycle after power-up
 
 * phase 1 charge to vcm and cmref
 * low-Vt gates still conduct at 0.9 V at ss_cold

@@ -9,7 +9,8 @@ Xota sumn sump x1p x1n cmc cmref ib vdd vss ota1
 Xcmfb x1p x1n cmc cmref vcm p1 p1b p2 p2b vdd vss cmfb
 
 * integrating capacitors
-* Ci1 = 96 units of 50 fF = 4.8 pF (a1 = 20/96), top plate on the summing node
+* Ci1 = 96 units of 50 fF = 4.8 pF, so a1 = 20/96 = 0.2083 (tcl/coefficients.txt
+* asks for 0.2098 and rounds Ci1 up); top plate on the summing node
 XCi1p sump x1p sky130_fd_pr__cap_mim_m3_1 w=48.84 l=48.84
 XCi1n sumn x1n sky130_fd_pr__cap_mim_m3_1 w=48.84 l=48.84
 

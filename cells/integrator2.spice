@@ -6,7 +6,8 @@
 Xota sumn sump x2p x2n cmc cmref ib vdd vss ota2
 Xcmfb x2p x2n cmc cmref vcm p1 p1b p2 p2b vdd vss cmfb
 
-* integrating capacitors, 16 units of 50 fF
+* integrating capacitors, 16 units of 50 fF; with Cs2 = 6 and Cd2 = 3 units this gives
+* c1 = 0.375 and a2 = 0.1875 (tcl/coefficients.txt asks for 0.3721 and 0.1847)
 XCi2p sump x2p sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 XCi2n sumn x2n sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 

@@ -4,12 +4,16 @@
 * local bias
 XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1.25 uA per unit from the 10 uA at ib; l=2 for output resistance and matching
-XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=32 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 40 uA at the sinks' density; vbn carries about 230 sink-gate units, and at
+* 10 uA it reached 0.6 V only 1.6 us into a 1 us supply ramp
 * sink unit at the sinks' current density
 XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* weak diode puts the folding nodes at 0.24 to 0.34 V over the corners
+XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* weak diode puts the folding nodes at 0.27 to 0.39 V over the corners; lower
+* leaves the sinks near triode, and their drain capacitance (0.7 pF a side at
+* ff_cold) sets the folding pole
 XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * weak diode leaves 0.26 to 0.35 V across the loads
@@ -30,8 +34,9 @@ XMcmcn foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=16 ad=0.725 as=0.72
 * 130 uA a side, 2080 um2 a side against flicker; a sixth of it on cmc
 
 * cascodes
-XMncp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMncn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMncn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* l=0.5 halves their gate load on the folding nodes
 XMpcp outp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMpcn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMloadp loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,6 +54,11 @@ XMrpc cmref vbpc rload vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 
 XMrload rload ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one eighth of a half circuit; its cmc sink is a cascoded diode, so cmref is the
 * gate level that balances a half circuit
+
+* cmc preset
+XCcmcup vdd cmc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+* 1.5 pF: the supply ramp lifts cmc near its working level, so Cr has little
+* charge to bring onto the 3.6 pF of cmc gates after power-up
 
 * wire estimate
 Cwoutp outp vss 20f

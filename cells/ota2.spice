@@ -4,13 +4,14 @@
 * local bias
 XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1.25 uA per unit from the 10 uA at ib
-XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 10 uA so vbn charges its sink gates within the supply ramp
 XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 2.5 uA branches; diodes at a quarter of the ota1 aspect give the same levels
+* 2.5 uA cascode branches; diodes at a quarter of the ota1 aspect
 
 * input pair
 XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,6 +45,10 @@ XMrnc cmref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMrpc cmref vbpc rload vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrload rload ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one quarter of a half circuit
+
+* cmc preset
+XCcmcup vdd cmc sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* 0.6 pF against 0.9 pF of cmc gates, as in ota1
 
 * wire estimate
 Cwoutp outp vss 10f

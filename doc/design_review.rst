@@ -40,7 +40,7 @@ First review
      - serious
      - pfet_01v8_lvt pair in its own n-well tied to the tail, vcmi at 0.54 V.
      - ``ota1_gain`` and ``ota1_phase_margin`` rows at every corner; ``ota1_loop``
-       prints the tail's drain-source voltage.
+       prints the tail's drain-source voltage in its log (0.31 V at ss_cold).
    * - R4
      - The trim unit ignored the MIM edge capacitance, so the step was 1.31 mV.
      - serious
@@ -60,7 +60,9 @@ First review
      - serious
      - Bench DC paths (1 GH across each Ci with a 0.36 V shift, a servo on cmc, and a
        DC hold on every boost capacitor); each bench stops when an output common
-       mode is 20 mV from vcm or the differential output 20 mV from zero.
+       mode is 20 mV from vcm, the differential output 20 mV from zero, or the
+       summing nodes 20 mV from vcmi. The last check is needed because a symmetric
+       schematic keeps its differential output at zero with no DC path at all.
      - ``ota1_loop``, ``ota2_loop``, ``cm_loop`` and ``noise`` benches; ``make dcpath``
        runs the noise bench on a copy without the DC path across Ci1 and requires it
        to stop.
@@ -76,7 +78,7 @@ First review
      - minor
      - dp = p2d and q and not qb, dn = p2d and qb and not q, in ``swdrive``.
      - The modulator bench prints the peak reference current during start-up
-       (``startup_ref_peak_ma``).
+       (``startup_ref_peak_ma``, 0.33 mA at tt, so no DAC short).
    * - R9
      - 70 % of a +/-1 V range is 78 % of the real +/-0.9 V one.
      - minor
@@ -107,8 +109,8 @@ Second review
      - serious
      - A whole-circuit bench with cal = 1 at codes 0 and 31.
      - ``trim_path`` bench with the rows ``trim_path_code0`` and
-       ``trim_path_code31`` (means near -1.72 % and +1.72 % of full scale).
-       The trim bench through ``swdrive`` is not built yet.
+       ``trim_path_code31`` (means near -1.72 % and +1.72 % of full scale; -1.68 %
+       and +1.68 % at tt). The trim bench through ``swdrive`` is not built yet.
    * - S2
      - The model has no distortion, so a first integrator whose gain falls at large
        x1 passes the SNDR row while the real SNDR is about 77 dB.
@@ -131,4 +133,7 @@ Second review
      - serious
      - ``ota1_loop`` and ``ota2_loop`` hold each phase with the load that it connects
        (Cs2 on OTA1 in phase 1, the comparator on OTA2) and print the lower margin.
-     - ``ota1_phase_margin`` and ``ota2_phase_margin`` rows.
+     - ``ota1_phase_margin`` and ``ota2_phase_margin`` rows. The case held: phase 1
+       has the lower margin at every corner (OTA1 66.7 against 85.4 degrees, OTA2
+       66.2 against 84.3 degrees at ff_cold, in the sign-off run of the README's
+       results table).

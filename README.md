@@ -46,7 +46,32 @@ The top level `cells/jarrah_loop.spice` wires the cells, and the benches include
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/jarrah_loop.toml` on
+2026-12-23 (verdict SIGNOFF OPEN), and every figure is on the schematic, with estimated
+wire loads and no layout yet. Rows marked X are to be judged on the extracted first
+integrator once it is drawn. The noise figure is an estimate from kT/C and a held-phase
+`.noise` run, because ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| function_tt (T), the same figure at tt alone | at most 1 %FS | 0.128 | | | | met |
+| mean_error (T), weighted mean error at 0.3 V, code 16 | at most 1 %FS | 0.128 | 0.128 | 0.080 | 0.080 | met |
+| power (T) | at most 1.9 mW | 0.796 | | | | met |
+| startup (T), ramp to output common modes within 20 mV | at most 5 us | 2.73 | 3.12 | 2.83 | 2.44 | met |
+| ota1_gain (X) | at least 60 dB | 66.9 | 66.0 | 66.3 | 67.0 | met on the schematic |
+| ota1_phase_margin (X), lower of the two phases | at least 60 deg | 73.5 | 78.1 | 72.6 | 66.7 | met on the schematic |
+| ota2_phase_margin (T), lower of the two phases | at least 60 deg | 72.0 | 75.0 | 72.0 | 66.2 | met |
+| ota1_cm_phase_margin (T) | at least 45 deg | 94.5 | 96.9 | 106.5 | 93.4 | met |
+| ota2_cm_phase_margin (T) | at least 45 deg | 85.0 | 86.3 | 88.5 | 83.5 | met |
+| settling (X), 0.05 % after a full-scale step | at most 80 ns | 38.8 | 61.3 | 53.9 | 36.4 | met on the schematic |
+| noise (X), in-band input noise estimate | at most 25 uV | 111.3 | 121.3 | 98.2 | 100.0 | missed |
+| trim_path_code0 (T), cal = 1, code 0 | -2.6 to -0.8 %FS | -1.68 | | | | met |
+| trim_path_code31 (T), cal = 1, code 31 | 0.8 to 2.6 %FS | 1.68 | | | | met |
+
+The offset, SNDR, stable amplitude, agreement, start-up logic and flow rows have no
+bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
+The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
+sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
 ## Tools
 
