@@ -6,9 +6,8 @@ XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=
 * 1.25 uA per unit from the 10 uA at ib; l=2 for output resistance and matching
 XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=32 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* 40 uA at the sinks' density; vbn carries about 230 sink-gate units, and at
-* 10 uA it reached 0.6 V only 1.6 us into a 1 us supply ramp
-* sink unit at the sinks' current density
+* sink units at the sinks' current density, 40 uA; vbn carries about 230 sink-gate
+* units, and at 10 uA it reached 0.6 V only 1.6 us into a 1 us supply ramp
 XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * weak diode puts the folding nodes at 0.27 to 0.39 V over the corners; lower

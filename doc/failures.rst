@@ -26,13 +26,15 @@ OTA1 gain at ss_hot
 
 With the PMOS cascodes at l = 0.5 (intrinsic gain about 21), OTA1 gave 62.5 dB at
 ss_hot, too close to the 60 dB row. The cascodes are now l = 1 and wider, and the gain
-is at least 67 dB at every corner (``ota1_loop``).
+was at least 67 dB at every corner (``ota1_loop``). After the folding-pole fix below it
+is 66.0 to 67.0 dB.
 
 CMFB convergence
 ----------------
 
 With Cr = 0.1 pF, OTA1's common mode took 22.8 cycles to settle at tt, because cmc
-carries 3.6 pF of sink gate against Cc = 0.3 pF. Cr is now 0.15 pF.
+carries 3.6 pF of sink gate against Cc = 0.3 pF. Cr went to 0.15 pF, and later to
+0.3 pF (see Start-up).
 
 Comparator decision after a large input
 ---------------------------------------
@@ -100,7 +102,9 @@ Whole-circuit run time
 The first modulator run took 8.0 CPU minutes at tt, over the 5 minutes that the
 sign-off budget allows. With the KLU solver, trtol = 20 and chgtol = 1e-13 it takes
 4.7 CPU minutes, and the mean error moved from 0.080 % to 0.032 % of full scale, well
-inside the 1 % row.
+inside the 1 % row. After the start-up fix it takes 4.8 CPU minutes at tt, but about
+22 at ff_cold, where Newton needs about 9 iterations a time point against 4 at tt. That
+corner is still over the budget and is listed in ``signoff/pending``.
 
 OTA1 folding pole at ff_cold
 ----------------------------
