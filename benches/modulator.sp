@@ -10,8 +10,8 @@ jarrah-loop modulator: 0.3 V DC at code 16 from a supply ramp
 
 .include benches/whole_circuit.inc
 
-* looser time-step control keeps the 160-cycle run near 4 CPU minutes
-.options klu trtol=20 chgtol=1e-13
+
+.options klu
 
 .save v(vsup) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) i(Vsup) i(Vrefp) i(Vrefn)
 

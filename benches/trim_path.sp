@@ -12,8 +12,8 @@ jarrah-loop trim_path: cal short at codes 0 and 31 through swdrive
 
 .include benches/whole_circuit.inc
 
-* looser time-step control keeps each 160-cycle run near 4 CPU minutes
-.options klu trtol=20 chgtol=1e-13
+
+.options klu
 
 .save v(dout)
 

@@ -9,14 +9,245 @@ Xota sumn sump x1p x1n cmc cmref ib vdd vss ota1
 Xcmfb x1p x1n cmc cmref vcm p1 p1b p2 p2b vdd vss cmfb
 
 * integrating capacitors
+* Cs1 and Ci1 are written as the 50 fF units of the drawn common-centroid array
+* (4.85 um squares), because the MIM edge term makes one large square differ from
+* the sum of its units.
 * Ci1 = 96 units of 50 fF = 4.8 pF, so a1 = 20/96 = 0.2083 (tcl/coefficients.txt
 * asks for 0.2098 and rounds Ci1 up); top plate on the summing node
-XCi1p sump x1p sky130_fd_pr__cap_mim_m3_1 w=48.84 l=48.84
-XCi1n sumn x1n sky130_fd_pr__cap_mim_m3_1 w=48.84 l=48.84
+XCi1p_1 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_2 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_3 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_4 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_5 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_6 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_7 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_8 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_9 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_10 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_11 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_12 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_13 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_14 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_15 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_16 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_17 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_18 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_19 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_20 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_21 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_22 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_23 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_24 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_25 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_26 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_27 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_28 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_29 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_30 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_31 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_32 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_33 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_34 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_35 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_36 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_37 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_38 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_39 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_40 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_41 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_42 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_43 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_44 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_45 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_46 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_47 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_48 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_49 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_50 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_51 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_52 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_53 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_54 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_55 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_56 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_57 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_58 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_59 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_60 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_61 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_62 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_63 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_64 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_65 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_66 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_67 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_68 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_69 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_70 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_71 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_72 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_73 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_74 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_75 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_76 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_77 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_78 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_79 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_80 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_81 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_82 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_83 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_84 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_85 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_86 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_87 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_88 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_89 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_90 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_91 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_92 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_93 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_94 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_95 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_96 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_1 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_2 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_3 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_4 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_5 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_6 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_7 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_8 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_9 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_10 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_11 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_12 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_13 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_14 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_15 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_16 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_17 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_18 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_19 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_20 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_21 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_22 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_23 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_24 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_25 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_26 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_27 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_28 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_29 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_30 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_31 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_32 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_33 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_34 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_35 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_36 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_37 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_38 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_39 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_40 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_41 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_42 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_43 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_44 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_45 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_46 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_47 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_48 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_49 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_50 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_51 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_52 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_53 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_54 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_55 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_56 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_57 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_58 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_59 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_60 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_61 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_62 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_63 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_64 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_65 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_66 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_67 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_68 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_69 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_70 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_71 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_72 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_73 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_74 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_75 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_76 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_77 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_78 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_79 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_80 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_81 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_82 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_83 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_84 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_85 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_86 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_87 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_88 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_89 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_90 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_91 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_92 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_93 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_94 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_95 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_96 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * sampling capacitors, 20 units of 50 fF
-XCs1p tsp bsp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCs1n tsn bsn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCs1p_1 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_2 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_3 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_4 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_5 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_6 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_7 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_8 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_9 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_10 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_11 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_12 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_13 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_14 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_15 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_16 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_17 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_18 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_19 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1p_20 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_1 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_2 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_3 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_4 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_5 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_6 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_7 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_8 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_9 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_10 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_11 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_12 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_13 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_14 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_15 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_16 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_17 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_18 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_19 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs1n_20 tsn bsn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * input and cal short, bootstrapped because both sit near mid-rail
 Xinp vinp bsp smpin smpinb vdd vss bootsw
