@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all test tcltest dcpath signoff coefficients switches pending summary
+.PHONY: all test tcltest dcpath signoff coefficients switches crossings pending summary
 
 all:
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
@@ -39,6 +39,14 @@ switches:
 	@set -e; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/jarrah_loop.toml switches --corner $$corner; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := ota1_loop ota2_loop cm_loop settle noise switches modulator
+crossings:
+	@mkdir -p build
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --out build/crossings | tee build/crossings.log
 
 # one closing line for the project's own tests; the sign-off verdict is printed above it
 summary:

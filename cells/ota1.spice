@@ -2,61 +2,59 @@
 .subckt ota1 inp inn outp outn cmc cmref ib vdd vss
 
 * local bias
-XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 1.25 uA per 4 um of width from the 10 uA at ib; l=2 for output resistance and matching
-XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
-XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* 40 uA at the sinks' current density; vbn carries about 580 um of sink gate, and
-* at 10 uA it reached 0.6 V only 1.6 us into a 1 us supply ramp
-XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.25 uA per unit from the 10 uA at ib; l=2 for output resistance and matching
+XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=32 mult=32 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* sink units at the sinks' current density, 40 uA; vbn carries about 230 sink-gate
+* units, and at 10 uA it reached 0.6 V only 1.6 us into a 1 us supply ramp
+XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * weak diode puts the folding nodes at 0.27 to 0.39 V over the corners; lower
 * leaves the sinks near triode, and their drain capacitance (0.7 pF a side at
 * ff_cold) sets the folding pole
-XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * weak diode leaves 0.26 to 0.35 V across the loads
 
 * input pair
-* Matched devices are repeated instances, as drawn, so that each carries its own
-* mismatch draw.
-XMtail_1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
-XMtail_2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
-XMtail_3 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
-XMtail_4 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
+* The pair, sinks and loads are repeated instances, as drawn, so that each carries its
+* own mismatch draw. Every m= instance passes mult as well, because the kit sizes the
+* draw of an instance by its mult and would otherwise give it one finger's mismatch.
+XMtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=128 mult=128 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 160 uA, l=2 like every current source on ib so the ratios hold
-XMinp_1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinp_2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinp_3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinp_4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMinp_1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinp_2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinp_3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinp_4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn_1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn_2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn_3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMinn_4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * body on the tail keeps the low-Vt pair inside 1.71 V at -40 C; 48/1 a side gives
 * 0.57 mS at ss_hot and keeps the folding pole clear of a 45 MHz loop
 
 * folding sinks
-XMsinkp_1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_5 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_6 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_7 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_8 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMcmcp_1 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcmcp_2 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsinkn_1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_4 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_6 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_7 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_8 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMcmcn_1 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcmcn_2 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMsinkp_1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_5 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_6 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_7 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkp_8 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcmcp_1 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcmcp_2 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_4 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_6 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_7 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMsinkn_8 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcmcn_1 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMcmcn_2 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=8 mult=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * 130 uA a side, 2080 um2 a side against flicker; a sixth of it on cmc
 
 * cascodes
@@ -65,25 +63,25 @@ XMncn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=
 * l=0.5 halves their gate load on the folding nodes
 XMpcp outp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMpcn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMloadp_1 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadp_2 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadp_3 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadp_4 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadn_1 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadn_2 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadn_3 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMloadn_4 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMloadp_1 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadp_2 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadp_3 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadp_4 loadp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadn_1 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadn_2 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadn_3 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMloadn_4 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 50 uA a side, so each side can slew 50 uA
 
 * cmref replica
-XMrtail rtail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMrtail rtail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMrinp rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMrinn rfold inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMrcmc rfold cmref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=11 mult=11 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMrcmc rfold cmref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMrnc cmref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrpc cmref vbpc rload vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMrload rload ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMrload rload ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * one eighth of a half circuit; its cmc sink is a cascoded diode, so cmref is the
 * gate level that balances a half circuit
 
