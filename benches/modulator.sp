@@ -10,13 +10,14 @@ jarrah-loop modulator: 0.3 V DC at code 16 from a supply ramp
 
 .include benches/whole_circuit.inc
 
-
 .options klu
 
-.save v(vsup) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) i(Vsup) i(Vrefp) i(Vrefn)
+.save v(vsup) v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) i(Vsup) i(Vrefp) i(Vrefn)
 
 .control
-tran 1n 31.3u uic
+* ngspice caps the step at the print step unless told otherwise, so 1 ns steps
+* filled the quiet part of every phase; the error control is left at its default
+tran 1n 31.3u 0 4n uic
 
 * 32 cycles of settling from the start of the ramp, then 128 cycles
 let tclk = 195.3125e-9
@@ -38,9 +39,9 @@ if irefn_peak > irefp_peak
 end
 echo "startup_ref_peak_ma = $&refpeak"
 
-linearize v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+linearize v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
+wrdata modulator.dat v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 .endc
 .end

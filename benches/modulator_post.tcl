@@ -42,3 +42,8 @@ foreach t $edges {
 }
 puts [format "x1_peak_v = %.4f" $peak1]
 puts [format "x2_peak_v = %.4f" $peak2]
+
+# clock to dout, for the model
+set delays [measure::clock_to_output $columns $vdd $tclk 32 128]
+puts [format "clk_to_dout_min_ns = %.3f" [expr {1e9 * [tcl::mathfunc::min {*}$delays]}]]
+puts [format "clk_to_dout_max_ns = %.3f" [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]]

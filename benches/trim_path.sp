@@ -12,7 +12,6 @@ jarrah-loop trim_path: cal short at codes 0 and 31 through swdrive
 
 .include benches/whole_circuit.inc
 
-
 .options klu
 
 .save v(dout)
@@ -20,7 +19,9 @@ jarrah-loop trim_path: cal short at codes 0 and 31 through swdrive
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 31.3u uic
+* ngspice caps the step at the print step unless told otherwise, so 1 ns steps
+* filled the quiet part of every phase; the error control is left at its default
+tran 1n 31.3u 0 4n uic
 linearize v(dout)
 wrdata code0.dat v(dout)
 alterparam bit4 = 1
@@ -29,7 +30,7 @@ alterparam bit2 = 1
 alterparam bit1 = 1
 alterparam bit0 = 1
 reset
-tran 1n 31.3u uic
+tran 1n 31.3u 0 4n uic
 linearize v(dout)
 wrdata code31.dat v(dout)
 .endc

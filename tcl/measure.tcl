@@ -141,3 +141,65 @@ proc ::measure::bitstream {columns vdd tclk first count} {
     }
     return $bits
 }
+
+# Time at which a record first crosses level between t_from and t_to, rising or
+# falling as direction says (rise, fall or either), linearly interpolated.
+# Returns an empty string when there is no crossing.
+proc ::measure::crossing {times values level t_from t_to direction} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        error "measure: crossing needs equal, non-empty time and value lists"
+    }
+    if {$direction ni {rise fall either}} {
+        error "measure: crossing direction '$direction' is not rise, fall or either"
+    }
+    set previous_t {}
+    foreach t $times value $values {
+        if {$t < $t_from} {
+            set previous_t $t
+            set previous $value
+            continue
+        }
+        if {$t > $t_to} break
+        if {$previous_t ne {}} {
+            set rising [expr {$previous < $level && $value >= $level}]
+            set falling [expr {$previous > $level && $value <= $level}]
+            if {($rising && $direction ne "fall") || ($falling && $direction ne "rise")} {
+                return [expr {$previous_t + ($level - $previous) * ($t - $previous_t) / ($value - $previous)}]
+            }
+        }
+        set previous_t $t
+        set previous $value
+    }
+    return {}
+}
+
+# Delays from each rising clock edge to the dout change that it causes, for the
+# cycles first .. first+count-1 whose decision differs from the one before. A cycle
+# whose clock edge is missing is an error; at least one change must be found.
+proc ::measure::clock_to_output {columns vdd tclk first count} {
+    foreach name {time v(clk) v(dout)} {
+        if {![dict exists $columns $name]} {
+            error "measure: the record has no $name column"
+        }
+    }
+    set times [dict get $columns time]
+    set clock [dict get $columns v(clk)]
+    set levels [dict get $columns v(dout)]
+    set delays {}
+    for {set n $first} {$n < $first + $count} {incr n} {
+        set nominal [expr {($n + 0.5) * $tclk}]
+        set edge [crossing $times $clock [expr {$vdd / 2.0}] \
+            [expr {$nominal - $tclk / 4.0}] [expr {$nominal + $tclk / 4.0}] rise]
+        if {$edge eq {}} {
+            error "measure: no rising clock edge near [format %.4g $nominal] s"
+        }
+        set change [crossing $times $levels [expr {$vdd / 2.0}] $edge [expr {$edge + $tclk / 2.0}] either]
+        if {$change ne {}} {
+            lappend delays [expr {$change - $edge}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "measure: dout did not change in cycles $first to [expr {$first + $count - 1}]"
+    }
+    return $delays
+}

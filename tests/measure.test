@@ -91,4 +91,55 @@ test bitstream-no-dout {a record without dout fails} -body {
     measure::bitstream [dict create time {0 1}] 1.8 1.0 0 1
 } -returnCodes error -match glob -result {*no time or v(dout)*}
 
+# clock-to-output delay
+
+proc record {tclk delays} {
+    # a clock with 1 ns edges and a dout that toggles each cycle after the given delay
+    set times {}
+    set clock {}
+    set dout {}
+    set level 0.0
+    for {set n 0} {$n < [llength $delays]} {incr n} {
+        set edge [expr {($n + 0.5) * $tclk}]
+        set change [expr {$edge + [lindex $delays $n]}]
+        foreach t [list [expr {$n * $tclk}] [expr {$edge - 0.5e-9}] [expr {$edge + 0.5e-9}] \
+                [expr {$change - 0.5e-9}] [expr {$change + 0.5e-9}] [expr {($n + 1) * $tclk - 0.5e-9}]] \
+                c [list 0 0 1.8 1.8 1.8 1.8] d [list $level $level $level $level [expr {1.8 - $level}] [expr {1.8 - $level}]] {
+            lappend times $t
+            lappend clock $c
+            lappend dout $d
+        }
+        set level [expr {1.8 - $level}]
+    }
+    return [dict create time $times v(clk) $clock v(dout) $dout]
+}
+
+test delay-known {each delay is read from the clock's mid-level crossing} {
+    set delays [measure::clock_to_output [record 200e-9 {5e-9 12e-9 7e-9}] 1.8 200e-9 0 3]
+    lmap d $delays {format %.2f [expr {$d * 1e9}]}
+} {5.00 12.00 7.00}
+
+test delay-order {the longest delay is found first or last} {
+    set early [measure::clock_to_output [record 200e-9 {20e-9 3e-9}] 1.8 200e-9 0 2]
+    set late [measure::clock_to_output [record 200e-9 {3e-9 20e-9}] 1.8 200e-9 0 2]
+    list [format %.1f [expr {1e9 * [tcl::mathfunc::max {*}$early]}]] \
+        [format %.1f [expr {1e9 * [tcl::mathfunc::max {*}$late]}]]
+} {20.0 20.0}
+
+test delay-no-clock {a record with no clock edge fails} -body {
+    set columns [record 200e-9 {5e-9 5e-9}]
+    dict set columns v(clk) [lrepeat [llength [dict get $columns time]] 0]
+    measure::clock_to_output $columns 1.8 200e-9 0 2
+} -returnCodes error -match glob -result {*no rising clock edge*}
+
+test delay-no-column {a record without dout fails} -body {
+    measure::clock_to_output [dict create time {0 1} v(clk) {0 1}] 1.8 200e-9 0 1
+} -returnCodes error -match glob -result {*no v(dout) column*}
+
+test delay-still {a dout that never changes fails} -body {
+    set columns [record 200e-9 {5e-9 5e-9}]
+    dict set columns v(dout) [lrepeat [llength [dict get $columns time]] 0]
+    measure::clock_to_output $columns 1.8 200e-9 0 2
+} -returnCodes error -match glob -result {*did not change*}
+
 cleanupTests
