@@ -99,12 +99,39 @@ ss_hot. The second integrator's PMOS DAC switches were widened to match in the s
 Whole-circuit run time
 ----------------------
 
-The first modulator run took 8.0 CPU minutes at tt, over the 5 minutes that the
-sign-off budget allows. With the KLU solver, trtol = 20 and chgtol = 1e-13 it takes
-4.7 CPU minutes, and the mean error moved from 0.080 % to 0.032 % of full scale, well
-inside the 1 % row. After the start-up fix it takes 4.8 CPU minutes at tt, but about
-22 at ff_cold, where Newton needs about 9 iterations a time point against 4 at tt. That
-corner is still over the budget and is listed in ``signoff/pending``.
+The first modulator run took 8.0 CPU minutes at tt. The first cut then used the KLU
+solver with trtol = 20 and chgtol = 1e-13, which was a mistake. In the third review's side-by-side
+runs on one machine at ff_cold, the bench took 422 s with those options and 280 s with
+``.options klu`` alone, and at tt they moved the weighted mean from 0.0801 % to 0.1282 % of full scale,
+a tenth of the agreement row. The whole-circuit benches now keep ngspice's default error
+control.
+
+With the default control the modulator bench took 192 s at tt and 267 s at ff_cold
+(``signoff sim``, user time), and 313 s at ff_cold once the OTA devices were written as
+repeated instances. ngspice caps the time step at the print step when no maximum is
+given, so ``tran 1n`` held every step to 1 ns through the quiet part of each phase
+(12,140 accepted points in the first 8 us at ff_cold). With a 1 ns print step and a
+4 ns cap the same 8 us took 6,811 points and 22 % less time. Side by side on the full
+run at tt, the 1 ns and 4 ns runs gave the same weighted mean (0.0321 %), power
+(0.794 mW) and start-up time (2.731 us), in 206 s and 149 s. The bitstreams differ
+after start-up, because a second-order loop with a DC input falls into one of several
+limit-cycle phases, so x1's peak over the window moved from 0.368 to 0.413 V. The
+4 ns run at ff_cold took 259 s with the same mean as before (0.0801 %).
+
+Matched devices as wide instances
+---------------------------------
+
+The first rewrite of the OTA's matched devices replaced each m = N finger group by a
+few wide single-finger instances (for example the sinks as 8 instances of w = 27.5
+instead of 88 fingers of 2.5). At ff_cold the modulator's output common modes never
+came within 20 mV of vcm (``startup_us`` 30.2) and ``ota1_loop`` stopped with x1's
+common mode 0.74 V under vcm. A wide single finger does not carry the current of the
+same width in 2.5 um fingers (11 % more for the l = 8 sink at ff in a one-device
+check), so the sinks no longer matched their vbn diode or the cmref replica, and cmc
+ran out of range. The matched devices are now repeated instances of the original
+fingers (the sinks as 8 instances of 11 fingers a side), and every m = N instance
+passes mult = N so that the kit sizes its mismatch draw by its whole area. The OTA
+figures are then the same as before to the last digit at tt and ff_cold.
 
 OTA1 folding pole at ff_cold
 ----------------------------
