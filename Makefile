@@ -6,12 +6,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all test tcltest dcpath signoff coefficients switches pending summary
+.PHONY: all test tcltest dcpath ktc signoff coefficients switches pending summary
 
 all:
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
 
-test: tcltest dcpath signoff pending summary
+test: tcltest dcpath ktc signoff pending summary
 
 tcltest:
 	@mkdir -p build
@@ -21,6 +21,11 @@ tcltest:
 dcpath:
 	@mkdir -p build
 	tclsh tests/dcpath.tcl | tee build/dcpath.log
+
+# the noise bench's integration against kT/C of an RC
+ktc:
+	@mkdir -p build
+	tclsh tests/ktc.tcl | tee build/ktc.log
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \
@@ -42,5 +47,5 @@ switches:
 
 # one closing line for the project's own tests; the sign-off verdict is printed above it
 summary:
-	@tclsh tests/summary.tcl build/tcltest.log build/dcpath.log
+	@tclsh tests/summary.tcl build/tcltest.log build/dcpath.log build/ktc.log
 

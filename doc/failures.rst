@@ -145,3 +145,17 @@ attempt on the row. Lowering the term needs a larger load against a proportional
 larger gm (power rises with it), weaker folding sinks and a larger input pair for the
 flicker, and the row is listed in ``signoff/pending`` with its figure.
 
+
+Noise referral
+--------------
+
+The noise bench divided x1's held-phase noise by a1 = Cs1/Ci1, which refers the
+summing-node noise to the input by Ctot/Cs1, about 6. At the end of phase 2 Cs1 leaves
+the summing node carrying Cs1 times the summing-node voltage, exactly as it carries Cs1
+times the input, so the referral is 1:1, times (Cs1 + Ctrim)/Cs1 = 1.086 for the trim
+bank. The bench now runs .noise at v(xint1.sump, xint1.sumn) and refers it so, and
+``benches/ktc.sp`` checks the bench's integration on an RC (0.3 % under kT/C at tt).
+With the first cut's OTA1 this gave 24.7 uV at tt, 27.4 at ss_hot, 22.1 at ss_cold and
+21.8 at ff_cold (``signoff sim signoff/jarrah_loop.toml noise``), against the 22 uV
+that the extracted layout needs. The sinks (40 % of the wideband total), the NMOS
+cascodes (15 %) and the pair's flicker (half of the in-band part) lead.
