@@ -1,5 +1,7 @@
 * held-phase sources shared by the AC and noise benches
 * ph2 = 1 holds phase 2 with decision +1 and code 16, ph2 = 0 holds phase 1
+* cmoffset moves the output common mode that the servos hold, from vcm
+.param cmoffset = 0
 .param hi2 = {vdd*ph2}
 .param hi1 = {vdd*(1-ph2)}
 
@@ -83,13 +85,13 @@ L1p x1p l1p 1G
 V1p l1p xint1.sump 0.36
 L1n x1n l1n 1G
 V1n l1n xint1.sumn 0.36
-B1cm s1cm 0 V = v(xint1.cmref) + 30 * ((v(x1p) + v(x1n)) / 2 - v(vcm))
+B1cm s1cm 0 V = v(xint1.cmref) + 30 * ((v(x1p) + v(x1n)) / 2 - v(vcm) - cmoffset)
 L1cm s1cm xint1.cmc 1G
 L2p x2p l2p 1G
 V2p l2p xint2.sump 0.36
 L2n x2n l2n 1G
 V2n l2n xint2.sumn 0.36
-B2cm s2cm 0 V = v(xint2.cmref) + 30 * ((v(x2p) + v(x2n)) / 2 - v(vcm))
+B2cm s2cm 0 V = v(xint2.cmref) + 30 * ((v(x2p) + v(x2n)) / 2 - v(vcm) - cmoffset)
 L2cm s2cm xint2.cmc 1G
 
 * Each boost capacitor floats at DC, so a vdd source through 1 GH holds it at the

@@ -42,3 +42,37 @@ foreach t $edges {
 }
 puts [format "x1_peak_v = %.4f" $peak1]
 puts [format "x2_peak_v = %.4f" $peak2]
+
+# x1 per side and its common-mode dips after the phase edges, over the window
+set from [expr {32 * $tclk}]
+set to [expr {160 * $tclk}]
+set x1p [dict get $columns v(xdut.x1p)]
+set x1n [dict get $columns v(xdut.x1n)]
+lassign [measure::extremes $times $x1p $from $to] x1p_low x1p_high
+lassign [measure::extremes $times $x1n $from $to] x1n_low x1n_high
+puts [format "x1p_low_v = %.4f" $x1p_low]
+puts [format "x1p_high_v = %.4f" $x1p_high]
+puts [format "x1n_low_v = %.4f" $x1n_low]
+puts [format "x1n_high_v = %.4f" $x1n_high]
+set x1cm [lmap p $x1p n $x1n {expr {($p + $n) / 2.0}}]
+set phase1 {}
+set phase2 {}
+for {set cycle 32} {$cycle < 160} {incr cycle} {
+    lappend phase2 [expr {$cycle * $tclk}]
+    lappend phase1 [expr {($cycle + 0.5) * $tclk}]
+}
+puts [format "x1_cm_kick_phase2_mv = %.1f" [expr {1e3 * [measure::largest_dip $times $x1cm $phase2 3e-9 30e-9]}]]
+puts [format "x1_cm_kick_phase1_mv = %.1f" [expr {1e3 * [measure::largest_dip $times $x1cm $phase1 3e-9 30e-9]}]]
+
+# vcm over the window, and its largest swing within one cycle
+set vcm [dict get $columns v(xdut.vcm)]
+set first [measure::first_index $times $from]
+set last [expr {[measure::first_index $times $to] - 1}]
+set window [lrange $vcm $first $last]
+puts [format "vcm_mean_v = %.4f" [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]]
+set ripple 0.0
+foreach edge $phase2 {
+    lassign [measure::extremes $times $vcm $edge [expr {$edge + $tclk}]] low high
+    set ripple [expr {max($ripple, $high - $low)}]
+}
+puts [format "vcm_ripple_mv = %.2f" [expr {1e3 * $ripple}]]

@@ -5,15 +5,15 @@
 XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 1.25 uA per 4 um of width from the 10 uA at ib; l=2 for output resistance and matching
 XMvbnsrc vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
-XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* 40 uA at the sinks' current density; vbn carries about 580 um of sink gate, and
+XMvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 40 uA at the sinks' current density; vbn carries about 290 um of sink gate, and
 * at 10 uA it reached 0.6 V only 1.6 us into a 1 us supply ramp
 XMvbncsrc vbnc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 * weak diode puts the folding nodes at 0.27 to 0.39 V over the corners; lower
 * leaves the sinks near triode, and their drain capacitance (0.7 pF a side at
 * ff_cold) sets the folding pole
-XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMvbpcsnk vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * weak diode leaves 0.26 to 0.35 V across the loads
 
@@ -25,39 +25,40 @@ XMtail_2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12
 XMtail_3 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
 XMtail_4 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
 * 160 uA, l=2 like every current source on ib so the ratios hold
-XMinp_1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinp_2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinp_3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinp_4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMinn_4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* body on the tail keeps the low-Vt pair inside 1.71 V at -40 C; 48/1 a side gives
-* 0.57 mS at ss_hot and keeps the folding pole clear of a 45 MHz loop
+XMinp_1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinp_2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinp_3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinp_4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinn_1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinn_2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinn_3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMinn_4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* body on the tail keeps the low-Vt pair inside 1.71 V at -40 C; 192/1 a side sits
+* near weak inversion, so the pair's gm outweighs the sinks' in the summing-node noise
 
 * folding sinks
-XMsinkp_1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_5 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_6 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_7 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkp_8 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
+XMsinkp_1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_5 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_6 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_7 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkp_8 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
 XMcmcp_1 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcmcp_2 foldp cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsinkn_1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_4 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_6 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_7 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
-XMsinkn_8 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
+XMsinkn_1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_4 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_6 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_7 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
+XMsinkn_8 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
 XMcmcn_1 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcmcn_2 foldn cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 130 uA a side, 2080 um2 a side against flicker; a sixth of it on cmc
+* 130 uA a side at a high current density, so that their gm and noise stay near the
+* pair's; they keep 90 mV above vdsat at -40 C
 
 * cascodes
 XMncp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -77,9 +78,9 @@ XMloadn_4 loadn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 
 
 * cmref replica
 XMrtail rtail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMrinp rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMrinn rfold inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=27.5 l=8 ad=7.975 as=7.975 pd=55.58 ps=55.58
+XMrinp rfold inp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMrinn rfold inn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMrsink rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=13.75 l=8 ad=3.9875 as=3.9875 pd=28.08 ps=28.08
 XMrcmc rfold cmref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrnc cmref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrpc cmref vbpc rload vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

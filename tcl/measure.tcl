@@ -141,3 +141,62 @@ proc ::measure::bitstream {columns vdd tclk first count} {
     }
     return $bits
 }
+
+# Index of the first time at or after t
+proc ::measure::first_index {times t} {
+    set low 0
+    set high [llength $times]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] < $t} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Lowest and highest sample from t0 to t1
+proc ::measure::extremes {times values t0 t1} {
+    set first [first_index $times $t0]
+    set last [expr {[first_index $times $t1] - 1}]
+    if {$last < $first || $first >= [llength $values]} {
+        error "measure: no sample from $t0 to $t1"
+    }
+    set window [lrange $values $first $last]
+    return [list [tcl::mathfunc::min {*}$window] [tcl::mathfunc::max {*}$window]]
+}
+
+# Largest fall below the level read lead seconds before each edge, within span after it
+proc ::measure::largest_dip {times values edges lead span} {
+    set largest 0.0
+    foreach edge $edges {
+        set before [sample $times $values [expr {$edge - $lead}]]
+        lassign [extremes $times $values $edge [expr {$edge + $span}]] low
+        set largest [expr {max($largest, $before - $low)}]
+    }
+    return $largest
+}
+
+# Level at which the gain first falls below limit, walking out from the first point
+# and interpolating linearly between the last point above and the first below
+proc ::measure::range_limit {levels gains limit} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $gains]} {
+        error "measure: range_limit needs two or more equal-length points"
+    }
+    if {[lindex $gains 0] < $limit} {
+        error "measure: the gain at the first point, [lindex $gains 0], is already below $limit"
+    }
+    set previous_level [lindex $levels 0]
+    set previous_gain [lindex $gains 0]
+    foreach level [lrange $levels 1 end] gain [lrange $gains 1 end] {
+        if {$gain < $limit} {
+            set fraction [expr {($previous_gain - $limit) / ($previous_gain - $gain)}]
+            return [expr {$previous_level + $fraction * ($level - $previous_level)}]
+        }
+        set previous_level $level
+        set previous_gain $gain
+    }
+    error "measure: the gain stays above $limit over the whole sweep"
+}

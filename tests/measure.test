@@ -91,4 +91,31 @@ test bitstream-no-dout {a record without dout fails} -body {
     measure::bitstream [dict create time {0 1}] 1.8 1.0 0 1
 } -returnCodes error -match glob -result {*no time or v(dout)*}
 
+test extremes-window {lowest and highest sample inside a window} {
+    measure::extremes {0 1 2 3 4 5} {0.9 0.8 1.2 0.7 1.0 0.1} 1 4
+} {0.7 1.2}
+
+test extremes-empty {a window without samples fails} -body {
+    measure::extremes {0 1 2} {0.9 0.8 1.2} 5 6
+} -returnCodes error -match glob -result {*no sample*}
+
+test dip-after-edge {the fall after each edge, from the level before it} {
+    # edges at 2 and 6: 0.9 before the first falls to 0.82, 0.9 before the second to 0.85
+    format %.3f [measure::largest_dip {0 1 2 3 4 5 6 7 8 9} \
+        {0.9 0.9 0.9 0.82 0.88 0.9 0.9 0.85 0.9 0.9} {2 6} 1 3]
+} 0.080
+
+
+test range-limit {the level where the gain crosses 60 dB, interpolated} {
+    format %.3f [measure::range_limit {0.0 0.3 0.4 0.5} {69.0 65.0 62.0 58.0} 60.0]
+} 0.450
+
+test range-limit-never {a gain that never falls fails} -body {
+    measure::range_limit {0.0 0.3} {69.0 65.0} 60.0
+} -returnCodes error -match glob -result {*stays above*}
+
+test range-limit-start {a gain already below the limit at vcm fails} -body {
+    measure::range_limit {0.0 0.3} {55.0 50.0} 60.0
+} -returnCodes error -match glob -result {*already below*}
+
 cleanupTests
