@@ -22,18 +22,18 @@ xota1 s1p s1n o1p o1n cmc1g cmref1 ib1 vdd 0 ota1
 xcmfb1 o1p o1n cmc1f cmref1 vcm p1 p1b p2 p2b vdd 0 cmfb
 Cs1p s1p vcm 1.086p
 Cs1n s1n vcm 1.086p
-Ci1p o1n s1p 4.8p
-Ci1n o1p s1n 4.8p
+Ci1p o1n s1p 5.3p
+Ci1n o1p s1n 5.3p
 Cb1p o1p 0 0.2p
 Cb1n o1n 0 0.2p
 
-* integrator 2: Cs2 and Cd2 (0.3 and 0.15 pF), Ci2 (0.8 pF), Ci2 bottom plate
+* integrator 2: Cs2 and Cd2 (0.45 and 0.2 pF), Ci2 (1.2 pF), Ci2 bottom plate
 xota2 s2p s2n o2p o2n cmc2g cmref2 ib2 vdd 0 ota2
 xcmfb2 o2p o2n cmc2f cmref2 vcm p1 p1b p2 p2b vdd 0 cmfb
-Cs2p s2p vcm 0.45p
-Cs2n s2n vcm 0.45p
-Ci2p o2n s2p 0.8p
-Ci2n o2p s2n 0.8p
+Cs2p s2p vcm 0.65p
+Cs2n s2n vcm 0.65p
+Ci2p o2n s2p 1.2p
+Ci2n o2p s2n 1.2p
 Cb2p o2p 0 0.05p
 Cb2n o2n 0 0.05p
 

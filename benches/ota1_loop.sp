@@ -67,7 +67,7 @@ foreach phase 2 1
   let ci = imag(yci) / (2 * pi * frequency)
   meas ac ci_found find ci at=1e6
   echo "phase $phase: Ci found $&ci_found F"
-  if abs(ci_found / 4.8e-12 - 1) > 0.2
+  if abs(ci_found / 5.3e-12 - 1) > 0.2
     echo "error: the loop admittances do not give Ci, so the loop gain is not trusted"
     quit 1
   end

@@ -12,8 +12,8 @@ Xcmfb x1p x1n cmc cmref vcm p1 p1b p2 p2b vdd vss cmfb
 * Cs1 and Ci1 are written as the 50 fF units of the drawn common-centroid array
 * (4.85 um squares), because the MIM edge term makes one large square differ from
 * the sum of its units.
-* Ci1 = 96 units of 50 fF = 4.8 pF, so a1 = 20/96 = 0.2083 (tcl/coefficients.txt
-* asks for 0.2098 and rounds Ci1 up); top plate on the summing node
+* Ci1 = 106 units of 50 fF = 5.30 pF, so a1 = 20/106 = 0.1887 (tcl/coefficients.txt
+* asks for 0.1898 and rounds Ci1 up); top plate on the summing node
 XCi1p_1 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1p_2 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1p_3 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -110,6 +110,16 @@ XCi1p_93 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1p_94 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1p_95 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1p_96 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_97 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_98 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_99 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_100 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_101 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_102 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_103 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_104 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_105 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1p_106 sump x1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1n_1 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1n_2 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1n_3 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -206,6 +216,16 @@ XCi1n_93 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1n_94 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1n_95 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCi1n_96 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_97 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_98 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_99 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_100 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_101 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_102 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_103 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_104 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_105 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCi1n_106 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * sampling capacitors, 20 units of 50 fF
 XCs1p_1 tsp bsp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

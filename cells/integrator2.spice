@@ -6,18 +6,18 @@
 Xota sumn sump x2p x2n cmc cmref ib vdd vss ota2
 Xcmfb x2p x2n cmc cmref vcm p1 p1b p2 p2b vdd vss cmfb
 
-* integrating capacitors, 16 units of 50 fF; with Cs2 = 6 and Cd2 = 3 units this gives
-* c1 = 0.375 and a2 = 0.1875 (tcl/coefficients.txt asks for 0.3721 and 0.1847)
-XCi2p sump x2p sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XCi2n sumn x2n sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* integrating capacitors, 24 units of 50 fF; with Cs2 = 9 and Cd2 = 4 units this gives
+* c1 = 0.375 and a2 = 0.1667 (tcl/coefficients.txt asks for 0.3721 and 0.1671)
+XCi2p sump x2p sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+XCi2n sumn x2n sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
-* c1 branch, 6 units
-XCs2p tsp bsp sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10
-XCs2n tsn bsn sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10
+* c1 branch, 9 units
+XCs2p tsp bsp sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+XCs2n tsn bsn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 
-* a2 branch, 3 units
-XCd2p tdp bdp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XCd2n tdn bdn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+* a2 branch, 4 units
+XCd2p tdp bdp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCd2n tdn bdn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * x1 sampling and return to vcm, bootstrapped because x1 and vcm sit near mid-rail
 Xsxp x1p bsp p1d p1db vdd vss bootsw

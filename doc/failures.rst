@@ -159,3 +159,32 @@ With the first cut's OTA1 this gave 24.7 uV at tt, 27.4 at ss_hot, 22.1 at ss_co
 21.8 at ff_cold (``signoff sim signoff/jarrah_loop.toml noise``), against the 22 uV
 that the extracted layout needs. The sinks (40 % of the wideband total), the NMOS
 cascodes (15 %) and the pair's flicker (half of the in-band part) lead.
+
+OTA1 noise after the referral
+-----------------------------
+
+With the referral mended, the summing-node total at ss_hot was led by the folding sinks
+(41 %), the NMOS cascodes (15 %) and the pair's flicker, because the pair (48/1 a side,
+0.63 mS at tt) had less gm than the sinks (1.37 mS with the cmc sinks). The pair is now
+four 48/1 devices a side, near weak inversion, and the sinks run at twice the current
+density (13.75/8, with the vbn diode, the replica sink and the vbpc sink halved to
+match), which gives 18.8 uV at tt, 20.6 at ss_hot, 16.9 at ss_cold and 16.5 at ff_cold.
+Longer sinks (27.5/16) cut their flicker but added their channel charge to the folding
+nodes and took the phase-1 margin at ff_cold to 46 degrees, so they were not kept. The
+gain is 68.9 to 69.6 dB, the phase margin at least 64.6 degrees (ff_cold, phase 1) and
+the settling 31.4 to 53.9 ns.
+
+
+x1 common-mode dip at the phase edges
+-------------------------------------
+
+In the modulator bench x1's common mode falls 80 mV at tt and 116 mV at ss_cold within
+30 ns after phase 2 begins, and 35 and 30 mV after phase 1 begins
+(``x1_cm_kick_phase2_mv`` and ``x1_cm_kick_phase1_mv``). The cause is not found yet. The
+settle bench, which holds integrator1 and integrator2 with ideal bench phases and a
+constant decision, shows no such dip (0.5 mV at tt), so it comes from a part that only
+the whole circuit has (clockgen edges, the swdrive DAC selects or the comparator). The
+dip is therefore subtracted from the measured swing below vcm before the coefficients
+are derived: OTA1 keeps 60 dB from 0.523 V below to 0.429 V above vcm at ss_cold and
+OTA2 from 0.505 V below to 0.423 V above (``swing`` bench), so the script gets
+0.523 - 0.116 = 0.407 V below and 0.423 V above, and Ci1 grows to 106 units.
