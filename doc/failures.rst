@@ -215,3 +215,17 @@ dip is therefore subtracted from the measured swing below vcm before the coeffic
 are derived: OTA1 keeps 60 dB from 0.523 V below to 0.429 V above vcm at ss_cold and
 OTA2 from 0.505 V below to 0.423 V above (``swing`` bench), so the script gets
 0.523 - 0.116 = 0.407 V below and 0.423 V above, and Ci1 grows to 106 units.
+
+Slow comparator decisions near zero
+-----------------------------------
+
+The modulator bench prints the delay from the rising clock edge to dout's change over
+the 128 cycles of its window. Most decisions come 5 to 13 ns after the edge, but a
+decision on a near-zero x2 is slow: in the tt run with the 4 ns step cap, x2 was
+0.7 mV at the edge of cycle 85 and dout changed 39.8 ns later, and the ff_cold run of
+the merged OTA1 gave 56.7 ns at most. The clocked tail of the StrongARM is starved
+(w = 0.42, l = 12) to keep the clock-to-q delay above 3 ns, and that also slows the
+regeneration. The loop needs q only when p2d rises, about 98 ns after the rising edge,
+and the start-up logic samples dout on the falling edge, so both still see a settled
+decision. The port table's 3 to 20 ns holds only for decisions on more than a few
+millivolts, and the model must take the measured spread, not one delay.
