@@ -51,7 +51,7 @@ CROSSING_BENCHES := ota1_loop ota2_loop cm_loop settle noise switches modulator
 crossings:
 	@mkdir -p build
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
-	    --out build/crossings | tee build/crossings.log
+	    --out build/crossings/sim | tee build/crossings.log
 
 # one closing line for the project's own tests; the sign-off verdict is printed above it
 summary:
