@@ -5,13 +5,14 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath signoff coefficients switches pending summary
+.PHONY: all test tcltest dcpath layout signoff coefficients switches pending summary
 
 all:
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
 
-test: tcltest dcpath signoff pending summary
+test: tcltest dcpath layout signoff pending summary
 
 tcltest:
 	@mkdir -p build
@@ -22,7 +23,13 @@ dcpath:
 	@mkdir -p build
 	tclsh tests/dcpath.tcl | tee build/dcpath.log
 
-signoff:
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/integrator1.tcl </dev/null > build/layout/integrator1.log 2>&1 || \
+	    { tail -20 build/layout/integrator1.log; exit 1; }
+	@grep '^integrator1:' build/layout/integrator1.log
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \

@@ -5,7 +5,6 @@ XMsw out gate in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * boost capacitor
 XCb top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 102 fF, ten times the gate node
-Cbot bot vss 5.1f $ wire estimate, bottom plate to substrate
 
 * recharge while off
 XMtop top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on the top plate, the highest node
@@ -23,5 +22,4 @@ XMin bot gate in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMfb pg gate bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pg at the input once the gate is up
 XMkick pg on bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the boost while the gate is low
 XMoff pg on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 .ends bootsw

@@ -385,14 +385,4 @@ XMia4n tia4 trn4 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 XMib4r tib4 p1 vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMib4p tib4 trp4 sumn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMib4n tib4 trn4 sump vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire estimate
-Cw_sump sump vss 25f
-Cw_sumn sumn vss 25f
-Cw_x1p x1p vss 40f
-Cw_x1n x1n vss 40f
-Cw_bsp bsp vss 30f
-Cw_bsn bsn vss 30f
-Cw_toa toa vss 15f
-Cw_tob tob vss 15f
 .ends integrator1

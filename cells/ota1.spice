@@ -91,9 +91,4 @@ XMrload rload ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=4
 XCcmcup vdd cmc sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * 1.5 pF: the supply ramp lifts cmc near its working level, so Cr has little
 * charge to bring onto the 3.6 pF of cmc gates after power-up
-
-* wire estimate
-Cwoutp outp vss 20f
-* wire estimate
-Cwoutn outn vss 20f
 .ends
