@@ -93,15 +93,16 @@ B2cm s2cm 0 V = v(xint2.cmref) + 30 * ((v(x2p) + v(x2n)) / 2 - v(vcm))
 L2cm s2cm xint2.cmc 1G
 
 * Each boost capacitor floats at DC, so a vdd source through 1 GH holds it at the
-* charge that its recharge switches leave; at AC it is open.
-Lb1inp xint1.xinp.top lb1inp 1G
-Vb1inp lb1inp xint1.xinp.bot {vdd}
-Lb1inn xint1.xinn.top lb1inn 1G
-Vb1inn lb1inn xint1.xinn.bot {vdd}
-Lb1calp xint1.xcalp.top lb1calp 1G
-Vb1calp lb1calp xint1.xcalp.bot {vdd}
-Lb1caln xint1.xcaln.top lb1caln 1G
-Vb1caln lb1caln xint1.xcaln.bot {vdd}
+* charge that its recharge switches leave; at AC it is open. integrator1 runs as its
+* flat extraction, where a net of a subcell is named xinp_top, not xinp.top.
+Lb1inp xint1.xinp_top lb1inp 1G
+Vb1inp lb1inp xint1.xinp_bot {vdd}
+Lb1inn xint1.xinn_top lb1inn 1G
+Vb1inn lb1inn xint1.xinn_bot {vdd}
+Lb1calp xint1.xcalp_top lb1calp 1G
+Vb1calp lb1calp xint1.xcalp_bot {vdd}
+Lb1caln xint1.xcaln_top lb1caln 1G
+Vb1caln lb1caln xint1.xcaln_bot {vdd}
 Lb2sxp xint2.xsxp.top lb2sxp 1G
 Vb2sxp lb2sxp xint2.xsxp.bot {vdd}
 Lb2sxn xint2.xsxn.top lb2sxn 1G

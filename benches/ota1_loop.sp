@@ -48,7 +48,8 @@ foreach phase 2 1
     echo "error: the summing nodes sit more than 20 mV from vcmi, the bench has lost its DC path"
     quit 1
   end
-  let tail = v(vdd) - v(xint1.xota.tail)
+  * the extraction of integrator1 is flat, so the OTA tail is xota_tail
+  let tail = v(vdd) - v(xint1.xota_tail)
   echo "phase $phase: tail vds = $&tail V"
   ac dec 20 100 2G
   let gain = -(v(x1p) - v(x1n)) / (v(xint1.sump) - v(xint1.sumn))

@@ -374,18 +374,26 @@ set drawn [dict create]
 # ---------------------------------------------------------------- vertical placement
 
 set track_pitch 0.7
-set cap_track_pitch 0.8
+set cap_track_pitch 1.2
 set margin 0.6
 # metal3 keeps 1.2 um from a bottom plate
 set plate_margin 1.4
 
 # capacitor region: channel above each row
+# each output outside its own summing node, and a quiet track between the two sides
 proc cap_channel_nets {row} {
     set nets {}
     foreach item $row {
         foreach net [lrange $item 2 3] { if {$net ni $nets} { lappend nets $net } }
     }
-    return $nets
+    set ordered {}
+    foreach net {x1p sump bsp tsp vss tsn bsn sumn x1n} {
+        if {$net in $nets} { lappend ordered $net }
+    }
+    foreach net $nets {
+        if {$net ni $ordered} { lappend ordered $net }
+    }
+    return $ordered
 }
 
 set y 0
@@ -559,8 +567,9 @@ foreach entry $cap_layout {
     foreach net [dict keys $tracks] { dict lappend seen $net [list c $top] }
 }
 set labelled [concat [dict get $subckts integrator1 ports] {sump sumn xota/cmc xota/cmref}]
-set spines {}
+set spines {x1p vdd sump vss sumn ib x1n}
 foreach net [lsort [dict keys $seen]] {
+    if {$net in $spines} continue
     if {[llength [dict get $seen $net]] > 1 || $net in $labelled} { lappend spines $net }
 }
 foreach net $labelled {
