@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath layout signoff coefficients switches pending summary
+.PHONY: all test tcltest dcpath layout png signoff coefficients switches pending summary
 
 all:
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
@@ -28,6 +28,9 @@ layout:
 	$(MAGIC) layout/integrator1.tcl </dev/null > build/layout/integrator1.log 2>&1 || \
 	    { tail -20 build/layout/integrator1.log; exit 1; }
 	@grep '^integrator1:' build/layout/integrator1.log
+
+png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/integrator1.gds doc/integrator1_layout.png
 
 signoff: layout
 	@set -e; for config in $(CONFIGS); do \

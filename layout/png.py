@@ -5,17 +5,16 @@ import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
 
-# layer, datatype, colour, drawn as outline only
+# layer, datatype, colour, KLayout dither pattern (1 is hollow)
 layers = [
-    (64, 20, "#4040ff", False),   # nwell
-    (65, 20, "#00a000", False),   # diffusion
-    (66, 20, "#c00000", False),   # poly
-    (67, 20, "#d0a000", False),   # local interconnect
-    (68, 20, "#3080ff", False),   # metal1
-    (69, 20, "#ff40ff", False),   # metal2
-    (70, 20, "#40c0c0", False),   # metal3
-    (89, 44, "#ff8000", False),   # MIM top plate
-    (71, 20, "#a0a000", True),    # metal4
+    (64, 20, "#8080ff", 1),    # nwell
+    (65, 20, "#00a000", 2),    # diffusion
+    (66, 20, "#d00000", 2),    # poly
+    (68, 20, "#3070ff", 5),    # metal1
+    (69, 20, "#e040e0", 5),    # metal2
+    (70, 20, "#20b0b0", 5),    # metal3
+    (89, 44, "#ff8000", 9),    # MIM top plate
+    (71, 20, "#909000", 1),    # metal4
 ]
 
 view = lay.LayoutView()
@@ -24,12 +23,12 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, False)
 view.clear_layers()
-for layer, datatype, colour, outline in layers:
+for layer, datatype, colour, pattern in layers:
     properties = lay.LayerPropertiesNode()
     properties.source = f"{layer}/{datatype}"
     properties.fill_color = int(colour[1:], 16)
     properties.frame_color = int(colour[1:], 16)
-    properties.dither_pattern = 1 if outline else 0
+    properties.dither_pattern = pattern
     properties.transparent = True
     view.insert_layer(view.end_layers(), properties)
 view.max_hier()
