@@ -9,17 +9,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all test tcltest dcpath layout png signoff coefficients switches pending summary
 
-all:
+all: layout
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
 
-test: tcltest dcpath layout signoff pending summary
+test: tcltest layout dcpath signoff pending summary
 
 tcltest:
 	@mkdir -p build
 	tclsh tests/all.tcl | tee build/tcltest.log
 
 # the AC and noise benches must stop when their DC path is lost
-dcpath:
+dcpath: layout
 	@mkdir -p build
 	tclsh tests/dcpath.tcl | tee build/dcpath.log
 

@@ -145,3 +145,38 @@ attempt on the row. Lowering the term needs a larger load against a proportional
 larger gm (power rises with it), weaker folding sinks and a larger input pair for the
 flicker, and the row is listed in ``signoff/pending`` with its figure.
 
+
+MIM bottom-plate spacing
+------------------------
+
+The first drawing of integrator1 put the MIM units at a pitch of 7.2 um, with 0.49 um
+between bottom plates and the metal3 tracks 0.6 um from the plates. Both DRC decks
+refused it (``signoff run signoff/integrator1.toml --only drc``): KLayout's capm.2b_a
+wants 1.2 um from a bottom plate to other metal3, and Magic's capm.11 wants 1.34 um from
+the MIM top plate. The units are now at a pitch of 8.0 um (4.2 um for the trim units),
+and every metal3 track keeps 1.4 um from the plates.
+
+Gate bar next to the strips
+---------------------------
+
+The metal1 bar that joins the gate pads of a device was drawn 0.06 um past the pads in
+both directions. The generator's pads reach only 0.03 um past their contacts
+vertically, so the bar came within 0.139 um of the source and drain strips, diagonally,
+on the long devices (Magic met1.2 and KLayout m1.2). The bar now follows the pads'
+own outline vertically.
+
+Settling on the first extraction
+--------------------------------
+
+The first extraction of integrator1 settled in 83.5 ns at ss_hot (50.7 to 83.5 ns over
+the corners, ``signoff run signoff/integrator1.toml``), against the 80 ns row and 61.3 ns
+on the schematic. The extraction held 427 fF between sump and x1p, of which about
+240 fF is the MIM units' own fringe (2.5 fF a unit, seen on one unit extracted alone),
+124 fF between x1p and x1n and 115 fF from each summing node to the opposite output,
+mostly between neighbouring metal3 tracks of the array's channels. The tracks in each
+channel are now ordered output, summing node, vss, summing node, output, at a pitch of
+1.2 um, and vdd, vss and ib lie between the two sides' spines in the corridor. That
+brought the crossed terms to 33 fF and the figure to 79.7 ns at ss_hot (44.4 to
+79.7 ns), which meets the row with little margin. The rest of the loss is wiring on the
+folding nodes (147 fF a side) and on the outputs, and a tighter floor plan of OTA1 is
+the next step if the margin is needed.

@@ -44,6 +44,32 @@ and writes `tcl/coefficients.txt`, which the cells quote.
 
 The top level `cells/jarrah_loop.spice` wires the cells, and the benches include it.
 
+## Layout
+
+The first integrator is drawn by `layout/integrator1.tcl`, a Magic script that places
+the kit's own device generators and wires them itself (`make layout` writes
+`build/layout/integrator1.gds`). It reads the devices and the unit counts from the
+schematics, so a change of Ci1's count in `cells/integrator1.spice` moves the array with it.
+
+![integrator1](doc/integrator1_layout.png)
+
+The capacitors sit on the left. Cs1, Ci1 and the trim units form one array with a ring
+of dummy units around it: Ci1 as a checkerboard of the two sides, Cs1 in the two rows
+nearest the centre, and the trim bank in two rows of small units across the middle.
+Each unit has its partner turned by 180 degrees about the centre, so every capacitor
+has its centroid there. The transistors sit on the right in rows. The OTA1 input pair
+is a cross-coupled quad (P N over N P), and the folding sinks and the PMOS loads
+alternate P N N P along their rows. Each terminal drops onto a track in the channel
+next to its row, and every net that leaves its channel climbs onto a metal2 spine in
+the corridor between the two halves. The ports, sump, sumn, cmc and cmref are labelled
+on their spines.
+
+`signoff/integrator1.toml` (kind analog) judges the drawing alone: DRC in Magic and
+KLayout, LVS, the capacitance-only extraction and the settling row at the four
+corners. `signoff/jarrah_loop.toml` gives integrator1 its layout, so every bench that
+holds it simulates the extraction. In the extraction the nets inside a subcell are flat
+(`xint1.xinp_top`, `xint1.xota_tail`), and the benches probe them in that form.
+
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/jarrah_loop.toml` on
@@ -75,7 +101,7 @@ sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU
+The project needs ngspice, Magic, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU
 make, patch and rsync, and the sign-off command `signoff`, which comes installed on the
 project's machines. `signoff` runs every bench at the corners of the locked limits file
 and judges each figure against its row. Only a run whose last line is `SIGNOFF PASS` is
@@ -85,6 +111,8 @@ signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pendin
 |---|---|
 | `make` | the modulator bench at tt, with its figures |
 | `make test` | the Tcl tests, the DC-path stop test, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws integrator1 into `build/layout/` |
+| `make png` | redraws `doc/integrator1_layout.png` from the layout |
 | `make switches` | the switch on-resistance bench at every corner |
 | `make coefficients` | regenerates `tcl/coefficients.txt` |
 
