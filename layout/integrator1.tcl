@@ -380,14 +380,24 @@ set margin 0.6
 set plate_margin 1.4
 
 # capacitor region: channel above each row
-# each output outside its own summing node, and a quiet track between the two sides
+# The first track lies farthest from the row. Each output sits outside its own summing
+# node, with a quiet track between the two sides. The trim outer plates sit nearest the
+# row, apart from the inner-plate tracks, so that every inner-plate stub crosses both of
+# them alike: a trim unit is only 2.8 fF, and stray coupling from toa or tob to an inner
+# plate acts as trim.
 proc cap_channel_nets {row} {
     set nets {}
     foreach item $row {
         foreach net [lrange $item 2 3] { if {$net ni $nets} { lappend nets $net } }
     }
     set ordered {}
-    foreach net {x1p sump bsp tsp vss tsn bsn sumn x1n} {
+    foreach net {x1p sump bsp tsp} {
+        if {$net in $nets} { lappend ordered $net }
+    }
+    foreach net [lsort $nets] {
+        if {[string match ti* $net]} { lappend ordered $net }
+    }
+    foreach net {vss tsn bsn sumn x1n toa tob} {
         if {$net in $nets} { lappend ordered $net }
     }
     foreach net $nets {
@@ -405,6 +415,7 @@ foreach row $cap_rows {
     set tracks [dict create]
     set ty [expr {$y - $plate_margin - 0.2}]
     foreach net $nets {
+        if {$net eq "toa"} { set ty [expr {$ty - 2.0}] }
         dict set tracks $net $ty
         set ty [expr {$ty - $cap_track_pitch}]
     }
@@ -567,7 +578,7 @@ foreach entry $cap_layout {
     foreach net [dict keys $tracks] { dict lappend seen $net [list c $top] }
 }
 set labelled [concat [dict get $subckts integrator1 ports] {sump sumn xota/cmc xota/cmref}]
-set spines {x1p vdd sump vss sumn ib x1n}
+set spines {x1p vdd sump vss sumn ib x1n toa tob}
 foreach net [lsort [dict keys $seen]] {
     if {$net in $spines} continue
     if {[llength [dict get $seen $net]] > 1 || $net in $labelled} { lappend spines $net }
