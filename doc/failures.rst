@@ -177,6 +177,23 @@ mostly between neighbouring metal3 tracks of the array's channels. The tracks in
 channel are now ordered output, summing node, vss, summing node, output, at a pitch of
 1.2 um, and vdd, vss and ib lie between the two sides' spines in the corridor. That
 brought the crossed terms to 33 fF and the figure to 79.7 ns at ss_hot (44.4 to
-79.7 ns), which meets the row with little margin. The rest of the loss is wiring on the
-folding nodes (147 fF a side) and on the outputs, and a tighter floor plan of OTA1 is
-the next step if the margin is needed.
+79.7 ns), and the trim fix below to 78.3 ns. That meets the row with little margin. A
+run with the wiring of x1p and x1n taken out of the extracted netlist settled in
+73.0 ns at ss_hot, so the output wiring of the array is the main loss; one without the
+folding-node wiring did not settle faster (81.4 ns). A floor plan with shorter output
+tracks is the next step if more margin is needed.
+
+Trim coupling on the first extraction
+-------------------------------------
+
+With integrator1 extracted, the modulator bench gave a mean error of 1.09 %FS at tt
+(``signoff sim signoff/jarrah_loop.toml modulator --corner tt``), against 0.128 %FS on the
+schematic and the 1 %FS row. The trim outer-plate tracks (toa, tob) ran beside the
+inner-plate tracks in the trim channels, and their spines lay next to the inner plates'
+spines in the corridor. That gave 3 to 36 fF from each outer plate to the inner plates of
+both banks, against trim units of 2.8 fF. At code 16 the crossed terms acted as about
+37 fF of extra trim, near 7 codes. The outer-plate tracks now lie nearest the row, 2 um
+from the inner-plate tracks, so that every inner-plate stub crosses both of them alike,
+and their spines are kept away from the inner plates. The stray trim at code 16 is now
+0.4 fF and the mean error 0.657 %FS at tt. The rest of the gap to the schematic figure
+is not traced yet.

@@ -1,9 +1,4 @@
-# integrator1 drawn from the kit's device generators, with our own row and channel wiring
-#
-# Devices sit in rows. Each terminal gets a vertical stub to a horizontal track in the
-# channel beside its row (transistors: m2 stubs on m1 tracks, capacitors: m4 stubs on
-# m3 tracks), and every net that leaves its channel climbs onto a vertical m2 spine in
-# the corridor between the capacitor array and the transistors.
+# integrator1 from the kit's device generators, wired by rows, channels and spines
 
 set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
@@ -408,10 +403,8 @@ proc cap_channel_nets {row} {
 
 set y 0
 set cap_layout {}
-set index 0
 foreach row $cap_rows {
     set nets [cap_channel_nets $row]
-    set channel_top $y
     set tracks [dict create]
     set ty [expr {$y - $plate_margin - 0.2}]
     foreach net $nets {
@@ -427,7 +420,6 @@ foreach row $cap_rows {
     }
     lappend cap_layout [list $row $top $tracks]
     set y $bottom
-    incr index
 }
 
 # transistor region: gates up into the channel above, drains, sources and bodies down
@@ -464,12 +456,9 @@ proc terminals {cell} {
 }
 
 set transistor_layout {}
-set y 0
-set row_index 0
 foreach row $transistor_rows {
     set placed {}
     set x 0
-    set row_top 0
     foreach entry $row {
         lassign $entry names nf
         set first [dict get $devices [lindex $names 0]]
@@ -491,8 +480,6 @@ foreach row $transistor_rows {
 }
 
 # ---------------------------------------------------------------- stubs
-
-set via_half 0.13
 
 # metal on both sides of a via1 reaches 0.03 past it, for the 0.085 enclosure
 proc via1 {x y1 y2} {
@@ -613,7 +600,6 @@ proc reach {net x y} {
 }
 
 # capacitors
-set cap_spans [dict create]
 foreach entry $cap_layout {
     lassign $entry row top tracks
     set extent [dict create]
