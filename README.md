@@ -94,6 +94,39 @@ integrator once it is drawn. The noise figure is an estimate from kT/C and a hel
 | trim_path_code0 (T), cal = 1, code 0 | -2.6 to -0.8 %FS | -1.68 | | | | met |
 | trim_path_code31 (T), cal = 1, code 31 | 0.8 to 2.6 %FS | 1.68 | | | | met |
 
+### Extracted first integrator
+
+Since integrator1 was drawn, every bench that holds it simulates its capacitance-only
+extraction (6.05 pF of wiring in all). The schematics have lost their wire-load
+estimates, which also changes the cm_loop bench: it holds ota1 and cmfb on their own,
+so it still runs on schematics. `signoff run signoff/integrator1.toml` ends in
+SIGNOFF PASS. DRC is clean in Magic and KLayout and LVS matches 464 devices and 39
+ports. The cell is 442.3 by 292.0 um (0.129 mm2), and the Cs1 plate swap in
+`tests/faults/` is caught by lvs. The extraction takes 4.2 s of CPU
+(`signoff extract signoff/integrator1.toml integrator1`).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| settling (X) | at most 80 ns | 58.4 | 78.3 | 65.8 | 45.8 |
+
+Each bench once at tt, `signoff sim signoff/jarrah_loop.toml BENCH --corner tt`:
+
+| Bench | Figures at tt |
+|---|---|
+| ota1_loop | gain 68.0 dB, phase margin 77.5 deg, Ci found 5.13 pF |
+| settle | 58.4 ns |
+| noise | 95.0 uV in band (OTA white 77.3 uV, flicker 53.9 uV), still missed |
+| cm_loop | 93.6 deg (ota1), 84.5 deg (ota2), schematics |
+| modulator | mean error 0.657 %FS, power 0.805 mW, start-up 3.12 us |
+| trim_path | -1.635 %FS at code 0, 1.683 %FS at code 31 |
+| ota2_loop | phase margin 72.0 deg |
+
+The extracted Ci1 is 5.13 pF, 0.33 pF above the drawn units, mostly the units' own fringe
+and the array's tracks. Cs1 gains a similar share, so a1 stays near 0.208. The mean
+error at tt rose from 0.128 to 0.657 %FS, and `doc/failures.rst` tells how much of it
+came from stray trim. The settling margin at ss_hot is small, and the output wiring of
+the array is its main cost.
+
 The offset, SNDR, stable amplitude, agreement, start-up logic and flow rows have no
 bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
