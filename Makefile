@@ -5,20 +5,21 @@ SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath ktc signoff coefficients switches crossings pending summary
+.PHONY: all test tcltest dcpath ktc layout png signoff coefficients switches crossings pending summary
 
-all:
+all: layout
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
 
-test: tcltest dcpath ktc signoff pending summary
+test: tcltest layout dcpath ktc signoff pending summary
 
 tcltest:
 	@mkdir -p build
 	tclsh tests/all.tcl | tee build/tcltest.log
 
 # the AC and noise benches must stop when their DC path is lost
-dcpath:
+dcpath: layout
 	@mkdir -p build
 	tclsh tests/dcpath.tcl | tee build/dcpath.log
 
@@ -27,7 +28,16 @@ ktc:
 	@mkdir -p build
 	tclsh tests/ktc.tcl | tee build/ktc.log
 
-signoff:
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/integrator1.tcl </dev/null > build/layout/integrator1.log 2>&1 || \
+	    { tail -20 build/layout/integrator1.log; exit 1; }
+	@grep '^integrator1:' build/layout/integrator1.log
+
+png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/integrator1.gds doc/integrator1_layout.png
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \

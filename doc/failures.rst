@@ -229,3 +229,55 @@ regeneration. The loop needs q only when p2d rises, about 98 ns after the rising
 and the start-up logic samples dout on the falling edge, so both still see a settled
 decision. The port table's 3 to 20 ns holds only for decisions on more than a few
 millivolts, and the model must take the measured spread, not one delay.
+
+MIM bottom-plate spacing
+------------------------
+
+The first drawing of integrator1 put the MIM units at a pitch of 7.2 um, with 0.49 um
+between bottom plates and the metal3 tracks 0.6 um from the plates. Both DRC decks
+refused it (``signoff run signoff/integrator1.toml --only drc``): KLayout's capm.2b_a
+wants 1.2 um from a bottom plate to other metal3, and Magic's capm.11 wants 1.34 um from
+the MIM top plate. The units are now at a pitch of 8.0 um (4.2 um for the trim units),
+and every metal3 track keeps 1.4 um from the plates.
+
+Gate bar next to the strips
+---------------------------
+
+The metal1 bar that joins the gate pads of a device was drawn 0.06 um past the pads in
+both directions. The generator's pads reach only 0.03 um past their contacts
+vertically, so the bar came within 0.139 um of the source and drain strips, diagonally,
+on the long devices (Magic met1.2 and KLayout m1.2). The bar now follows the pads'
+own outline vertically.
+
+Settling on the first extraction
+--------------------------------
+
+The first extraction of integrator1 settled in 83.5 ns at ss_hot (50.7 to 83.5 ns over
+the corners, ``signoff run signoff/integrator1.toml``), against the 80 ns row and 61.3 ns
+on the schematic. The extraction held 427 fF between sump and x1p, of which about
+240 fF is the MIM units' own fringe (2.5 fF a unit, seen on one unit extracted alone),
+124 fF between x1p and x1n and 115 fF from each summing node to the opposite output,
+mostly between neighbouring metal3 tracks of the array's channels. The tracks in each
+channel are now ordered output, summing node, vss, summing node, output, at a pitch of
+1.2 um, and vdd, vss and ib lie between the two sides' spines in the corridor. That
+brought the crossed terms to 33 fF and the figure to 79.7 ns at ss_hot (44.4 to
+79.7 ns), and the trim fix below to 78.3 ns. That meets the row with little margin. A
+run with the wiring of x1p and x1n taken out of the extracted netlist settled in
+73.0 ns at ss_hot, so the output wiring of the array is the main loss; one without the
+folding-node wiring did not settle faster (81.4 ns). A floor plan with shorter output
+tracks is the next step if more margin is needed.
+
+Trim coupling on the first extraction
+-------------------------------------
+
+With integrator1 extracted, the modulator bench gave a mean error of 1.09 %FS at tt
+(``signoff sim signoff/jarrah_loop.toml modulator --corner tt``), against 0.128 %FS on the
+schematic and the 1 %FS row. The trim outer-plate tracks (toa, tob) ran beside the
+inner-plate tracks in the trim channels, and their spines lay next to the inner plates'
+spines in the corridor. That gave 3 to 36 fF from each outer plate to the inner plates of
+both banks, against trim units of 2.8 fF. At code 16 the crossed terms acted as about
+37 fF of extra trim, near 7 codes. The outer-plate tracks now lie nearest the row, 2 um
+from the inner-plate tracks, so that every inner-plate stub crosses both of them alike,
+and their spines are kept away from the inner plates. The stray trim at code 16 is now
+0.4 fF and the mean error 0.657 %FS at tt. The rest of the gap to the schematic figure
+is not traced yet.

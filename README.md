@@ -44,6 +44,32 @@ and writes `tcl/coefficients.txt`, which the cells quote.
 
 The top level `cells/jarrah_loop.spice` wires the cells, and the benches include it.
 
+## Layout
+
+The first integrator is drawn by `layout/integrator1.tcl`, a Magic script that places
+the kit's own device generators and wires them itself (`make layout` writes
+`build/layout/integrator1.gds`). It reads the devices and the unit counts from the
+schematics, so a change of Ci1's count in `cells/integrator1.spice` moves the array with it.
+
+![integrator1](doc/integrator1_layout.png)
+
+The capacitors sit on the left. Cs1, Ci1 and the trim units form one array with a ring
+of dummy units around it: Ci1 as a checkerboard of the two sides, Cs1 in the two rows
+nearest the centre, and the trim bank in two rows of small units across the middle.
+Each unit has its partner turned by 180 degrees about the centre, so every capacitor
+has its centroid there. The transistors sit on the right in rows. The OTA1 input pair
+is a cross-coupled quad (P N over N P), and the folding sinks and the PMOS loads
+alternate P N N P along their rows. Each terminal drops onto a track in the channel
+next to its row, and every net that leaves its channel climbs onto a metal2 spine in
+the corridor between the two halves. The ports, sump, sumn, cmc and cmref are labelled
+on their spines.
+
+`signoff/integrator1.toml` (kind analog) judges the drawing alone: DRC in Magic and
+KLayout, LVS, the capacitance-only extraction and the settling row at the four
+corners. `signoff/jarrah_loop.toml` gives integrator1 its layout, so every bench that
+holds it simulates the extraction. In the extraction the nets inside a subcell are flat
+(`xint1.xinp_top`, `xint1.xota_tail`), and the benches probe them in that form.
+
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/jarrah_loop.toml` on
@@ -68,6 +94,39 @@ integrator once it is drawn. The noise figure is an estimate from kT/C and a hel
 | trim_path_code0 (T), cal = 1, code 0 | -2.6 to -0.8 %FS | -1.68 | | | | met |
 | trim_path_code31 (T), cal = 1, code 31 | 0.8 to 2.6 %FS | 1.68 | | | | met |
 
+### Extracted first integrator
+
+Since integrator1 was drawn, every bench that holds it simulates its capacitance-only
+extraction (6.05 pF of wiring in all). The schematics have lost their wire-load
+estimates, which also changes the cm_loop bench: it holds ota1 and cmfb on their own,
+so it still runs on schematics. `signoff run signoff/integrator1.toml` ends in
+SIGNOFF PASS. DRC is clean in Magic and KLayout and LVS matches 464 devices and 39
+ports. The cell is 442.3 by 292.0 um (0.129 mm2), and the Cs1 plate swap in
+`tests/faults/` is caught by lvs. The extraction takes 4.2 s of CPU
+(`signoff extract signoff/integrator1.toml integrator1`).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| settling (X) | at most 80 ns | 58.4 | 78.3 | 65.8 | 45.8 |
+
+Each bench once at tt, `signoff sim signoff/jarrah_loop.toml BENCH --corner tt`:
+
+| Bench | Figures at tt |
+|---|---|
+| ota1_loop | gain 68.0 dB, phase margin 77.5 deg, Ci found 5.13 pF |
+| settle | 58.4 ns |
+| noise | 95.0 uV in band (OTA white 77.3 uV, flicker 53.9 uV), still missed |
+| cm_loop | 93.6 deg (ota1), 84.5 deg (ota2), schematics |
+| modulator | mean error 0.657 %FS, power 0.805 mW, start-up 3.12 us |
+| trim_path | -1.635 %FS at code 0, 1.683 %FS at code 31 |
+| ota2_loop | phase margin 72.0 deg |
+
+The extracted Ci1 is 5.13 pF, 0.33 pF above the drawn units, mostly the units' own fringe
+and the array's tracks. Cs1 gains a similar share, so a1 stays near 0.208. The mean
+error at tt rose from 0.128 to 0.657 %FS, and `doc/failures.rst` tells how much of it
+came from stray trim. The settling margin at ss_hot is small, and the output wiring of
+the array is its main cost.
+
 The offset, SNDR, stable amplitude, agreement, start-up logic and flow rows have no
 bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
@@ -75,7 +134,7 @@ sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU
+The project needs ngspice, Magic, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU
 make, patch and rsync, and the sign-off command `signoff`, which comes installed on the
 project's machines. `signoff` runs every bench at the corners of the locked limits file
 and judges each figure against its row. Only a run whose last line is `SIGNOFF PASS` is
@@ -85,6 +144,8 @@ signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pendin
 |---|---|
 | `make` | the modulator bench at tt, with its figures |
 | `make test` | the Tcl tests, the DC-path stop test, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws integrator1 into `build/layout/` |
+| `make png` | redraws `doc/integrator1_layout.png` from the layout |
 | `make switches` | the switch on-resistance bench at every corner |
 | `make coefficients` | regenerates `tcl/coefficients.txt` |
 
