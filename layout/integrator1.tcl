@@ -324,24 +324,26 @@ lappend cap_rows [single_row {xinp/xcb xinn/xcb xcalp/xcb xcaln/xcb}]
 
 # ---------------------------------------------------------------- rows of transistors
 
-# each entry: instances drawn as one generator cell, and its fingers
+# each entry: instances drawn as one generator cell, and its fingers; an instance with
+# m = N is drawn as N fingers of its own width, in one cell or split over several
 set transistor_rows [list \
-    [list {xota/xmtail_1 8} {xota/xmtail_2 8} {xota/xmbias 4} {xota/xmvbnsrc 16} \
-          {xota/xmvbncsrc 4} {xota/xmrtail 4} {xota/xmtail_3 8} {xota/xmtail_4 8}] \
-    [list {{xota/xminp_1 xota/xminp_2} 4} {{xota/xminn_1 xota/xminn_2} 4} \
-          {xota/xmrinp 1} {xota/xmrinn 1}] \
-    [list {{xota/xminn_3 xota/xminn_4} 4} {{xota/xminp_3 xota/xminp_4} 4}] \
-    [list {xota/xmloadp_1 4} {xota/xmloadn_1 4} {xota/xmloadn_2 4} {xota/xmloadp_2 4} \
-          {xota/xmloadp_3 4} {xota/xmloadn_3 4} {xota/xmloadn_4 4} {xota/xmloadp_4 4} \
-          {xota/xmrload 2} {xota/xmvbpc 1}] \
+    [list {xota/xmtail 32} {xota/xmvbnsrc 32} {xota/xmtail 32}] \
+    [list {xota/xmtail 32} {xota/xmbias 8} {xota/xmvbncsrc 8} {xota/xmrtail 8} {xota/xmtail 32}] \
+    [list {{xota/xminp_1 xota/xminp_2} 16} {{xota/xminn_1 xota/xminn_2} 16} \
+          {xota/xmrinp 2} {xota/xmrinn 2}] \
+    [list {{xota/xminn_3 xota/xminn_4} 16} {{xota/xminp_3 xota/xminp_4} 16}] \
+    [list {xota/xmloadp_1 10} {xota/xmloadn_1 10} {xota/xmloadn_2 10} {xota/xmloadp_2 10} \
+          {xota/xmloadp_3 10} {xota/xmloadn_3 10} {xota/xmloadn_4 10} {xota/xmloadp_4 10} \
+          {xota/xmrload 5} {xota/xmvbpc 1}] \
     [list {xota/xmpcp 8} {xota/xmpcn 8} {xota/xmrpc 2} {xota/xmncp 4} {xota/xmncn 4} \
           {xota/xmrnc 1}] \
-    [list {xota/xmsinkp_1 1} {xota/xmsinkn_1 1} {xota/xmsinkn_2 1} {xota/xmsinkp_2 1} \
-          {xota/xmsinkp_3 1} {xota/xmsinkn_3 1} {xota/xmsinkn_4 1} {xota/xmsinkp_4 1} \
-          {xota/xmsinkp_5 1} {xota/xmsinkn_5 1} {xota/xmsinkn_6 1} {xota/xmsinkp_6 1} \
-          {xota/xmsinkp_7 1} {xota/xmsinkn_7 1} {xota/xmsinkn_8 1} {xota/xmsinkp_8 1}] \
-    [list {xota/xmcmcp_1 1} {xota/xmcmcn_1 1} {xota/xmcmcn_2 1} {xota/xmcmcp_2 1} \
-          {xota/xmvbn 4} {xota/xmvbnc 1} {xota/xmvbpcsnk 1} {xota/xmrsink 1} {xota/xmrcmc 1}] \
+    [list {xota/xmsinkp_1 5} {xota/xmsinkn_1 5} {xota/xmsinkn_2 5} {xota/xmsinkp_2 5}] \
+    [list {xota/xmsinkp_3 5} {xota/xmsinkn_3 5} {xota/xmsinkn_4 5} {xota/xmsinkp_4 5}] \
+    [list {xota/xmsinkp_5 5} {xota/xmsinkn_5 5} {xota/xmsinkn_6 5} {xota/xmsinkp_6 5}] \
+    [list {xota/xmsinkp_7 5} {xota/xmsinkn_7 5} {xota/xmsinkn_8 5} {xota/xmsinkp_8 5}] \
+    [list {xota/xmcmcp_1 8} {xota/xmcmcn_1 8} {xota/xmrsink 5}] \
+    [list {xota/xmcmcn_2 8} {xota/xmcmcp_2 8} {xota/xmrcmc 2}] \
+    [list {xota/xmvbn 16} {xota/xmvbnc 1} {xota/xmvbpcsnk 4}] \
     ]
 
 set cmfb_row {}
@@ -456,27 +458,45 @@ proc terminals {cell} {
 }
 
 set transistor_layout {}
+set drawn_width [dict create]
 foreach row $transistor_rows {
     set placed {}
     set x 0
     foreach entry $row {
         lassign $entry names nf
         set first [dict get $devices [lindex $names 0]]
-        set total 0
+        set params [dict get $first params]
+        set copies 0
         foreach name $names {
             set device [dict get $devices $name]
             if {[dict get $device nets] ne [dict get $first nets]} { error "$names: unlike nets" }
-            set total [expr {$total + [dict get $device params w]}]
+            if {[dict get $device params w] != [dict get $params w]} { error "$names: unlike widths" }
+            set copies [expr {$copies + ([dict exists $device params m] ? [dict get $device params m] : 1)}]
             dict set drawn $name 1
         }
-        set params [dict get $first params]
-        set cell [transistor [dict get $first model] $total [dict get $params l] $nf]
+        set width [dict get $params w]
+        if {$copies > 1} {
+            set finger $width
+        } else {
+            set finger [expr {$width / $nf}]
+        }
+        set key [lsort $names]
+        if {![dict exists $drawn_width $key]} {
+            dict set drawn_width $key [list [expr {$copies * $width}] 0]
+        }
+        lassign [dict get $drawn_width $key] needed have
+        dict set drawn_width $key [list $needed [expr {$have + $nf * $finger}]]
+        set cell [transistor [dict get $first model] [expr {$nf * $finger}] [dict get $params l] $nf]
         lassign [dict get $cells $cell bbox] x1 y1 x2 y2
         set x [expr {$x - $x1}]
         lappend placed [list $cell $x [dict get $first nets] $y2]
         set x [expr {$x + $x2 + 1.6}]
     }
     lappend transistor_layout $placed
+}
+dict for {key widths} $drawn_width {
+    lassign $widths needed have
+    if {abs($needed - $have) > 0.001} { error "$key: $have um drawn, $needed um in the schematic" }
 }
 
 # ---------------------------------------------------------------- stubs
