@@ -265,7 +265,8 @@ brought the crossed terms to 33 fF and the figure to 79.7 ns at ss_hot (44.4 to
 run with the wiring of x1p and x1n taken out of the extracted netlist settled in
 73.0 ns at ss_hot, so the output wiring of the array is the main loss; one without the
 folding-node wiring did not settle faster (81.4 ns). A floor plan with shorter output
-tracks is the next step if more margin is needed.
+tracks is the next step if more margin is needed. With OTA1 redrawn as fingers of its
+m = N instances (below), the figure is 65.2 ns at ss_hot.
 
 Trim coupling on the first extraction
 -------------------------------------
@@ -281,3 +282,28 @@ from the inner-plate tracks, so that every inner-plate stub crosses both of them
 and their spines are kept away from the inner plates. The stray trim at code 16 is now
 0.4 fF and the mean error 0.657 %FS at tt. The rest of the gap to the schematic figure
 is not traced yet.
+
+OTA1 drawn from m = N instances
+-------------------------------
+
+Once ``cells/ota1.spice`` wrote the matched devices as repeated instances with m = N (the
+tail as one instance of m = 128, the pair as four instances of 6/1 with m = 8 a side),
+``make layout`` stopped with ``key "xota/xmtail_1" not known in dictionary``. The script
+named the instances of the earlier schematic and took each one's width from w alone. Each
+row entry now gives its fingers, a device with m = N is drawn as N fingers of its own w
+(the tail as four cells of 32 fingers), and the script stops when the drawn width of any
+instance differs from w times m. The sinks take four rows and the cmc sinks two, to keep
+the transistor rows near 230 um.
+
+``signoff run signoff/integrator1.toml`` then ended in SIGNOFF PASS. The cell is 488.0 by
+310.3 um (0.151 mm2), Magic extracts 1040 devices (433 MIM units with the dummies and 607
+transistor fingers), which netgen merges to 192 on each side, and the extraction holds
+7.24 pF of wiring. Settling is 45.2 ns at tt, 65.2 at ss_hot, 59.4 at ss_cold and 43.6 at
+ff_cold, against the 80 ns row.
+
+The extraction holds 123 fF between x1p and x1n, which counts twice in the differential
+load, besides 208 fF from x1p to vss. The output tracks lie at the edges of each array
+channel, beside checkerboard rows that hold plates of both sides. Grounded shield tracks
+at both edges of every channel that holds an output cut the coupling to 73 fF, but raised x1p to vss to 361 fF, so the load on each side grew from about 454
+to 507 fF (``signoff extract signoff/integrator1.toml integrator1`` and the sum of the
+extracted capacitors; no settle run). The shields were not kept.
