@@ -59,9 +59,10 @@ nearest the centre, and the trim bank in two rows of small units across the midd
 Each unit has its partner turned by 180 degrees about the centre, so every capacitor
 has its centroid there. The transistors sit on the right in rows. The OTA1 input pair
 is a cross-coupled quad (P N over N P), and the folding sinks and the PMOS loads
-alternate P N N P along their rows. Each terminal drops onto a track in the channel
-next to its row, and every net that leaves its channel climbs onto a metal2 spine in
-the corridor between the two halves. The ports, sump, sumn, cmc and cmref are labelled
+alternate P N N P along their rows. A device written with m = N is drawn as N fingers of
+its own width, so the tail (128 fingers) spans two rows and the sinks four. Each terminal
+drops onto a track in the channel next to its row, and every net that leaves its channel
+climbs onto a metal2 spine in the corridor between the two halves. The ports, sump, sumn, cmc and cmref are labelled
 on their spines.
 
 `signoff/integrator1.toml` (kind analog) judges the drawing alone: DRC in Magic and
@@ -97,38 +98,45 @@ integrator once it is drawn. The noise figure is an estimate from kT/C and a hel
 ### Extracted first integrator
 
 Since integrator1 was drawn, every bench that holds it simulates its capacitance-only
-extraction (6.05 pF of wiring in all). The schematics have lost their wire-load
-estimates, which also changes the cm_loop bench: it holds ota1 and cmfb on their own,
-so it still runs on schematics. `signoff run signoff/integrator1.toml` ends in
-SIGNOFF PASS. DRC is clean in Magic and KLayout and LVS matches 464 devices and 39
-ports. The cell is 442.3 by 292.0 um (0.129 mm2), and the Cs1 plate swap in
-`tests/faults/` is caught by lvs. The extraction takes 4.2 s of CPU
+extraction (7.24 pF of wiring in all, `integrator1.wiring_fF`). The schematics have lost
+their wire-load estimates, which also changes the cm_loop bench: it holds ota1 and cmfb
+on their own, so it still runs on schematics. `signoff run signoff/integrator1.toml` ends
+in SIGNOFF PASS. DRC is clean in Magic and KLayout, and LVS matches 39 ports. Magic
+extracts 1040 devices (433 MIM units with the dummies and 607 transistor fingers), which
+netgen merges to 192 on each side. The cell is 488.0 by 310.3 um (0.151 mm2), and the Cs1
+plate swap in `tests/faults/` is caught by lvs. The extraction takes 5.4 s of CPU
 (`signoff extract signoff/integrator1.toml integrator1`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling (X) | at most 80 ns | 58.4 | 78.3 | 65.8 | 45.8 |
+| settling (X) | at most 80 ns | 45.2 | 65.2 | 59.4 | 43.6 |
 
-Each bench once at tt, `signoff sim signoff/jarrah_loop.toml BENCH --corner tt`:
+Each bench once at tt on the extraction above, `signoff sim signoff/jarrah_loop.toml
+BENCH --corner tt`. The cm_loop and ota2_loop figures come from the first extraction and
+hold no part of the drawing.
 
 | Bench | Figures at tt |
 |---|---|
-| ota1_loop | gain 68.0 dB, phase margin 77.5 deg, Ci found 5.13 pF |
-| settle | 58.4 ns |
-| noise | 95.0 uV in band (OTA white 77.3 uV, flicker 53.9 uV), still missed |
+| ota1_loop | gain 68.3 dB, phase margin 75.6 deg, Ci found 5.67 pF |
+| settle | 45.2 ns |
+| noise | 15.8 uV in band (OTA white 9.3 uV, flicker 4.8 uV, kT/C of Cs1 11.4 uV, trim 3.3 uV) |
 | cm_loop | 93.6 deg (ota1), 84.5 deg (ota2), schematics |
-| modulator | mean error 0.657 %FS, power 0.805 mW, start-up 3.12 us |
-| trim_path | -1.635 %FS at code 0, 1.683 %FS at code 31 |
+| modulator | mean error 0.705 %FS, power 0.805 mW, start-up 2.73 us, 409 s of CPU |
+| trim_path | -1.683 %FS at code 0, 1.635 %FS at code 31 |
 | ota2_loop | phase margin 72.0 deg |
 
-The extracted Ci1 is 5.13 pF, 0.33 pF above the drawn units, mostly the units' own fringe
-and the array's tracks. Cs1 gains a similar share, so a1 stays near 0.208. The mean
-error at tt rose from 0.128 to 0.657 %FS, and `doc/failures.rst` tells how much of it
-came from stray trim. The settling margin at ss_hot is small, and the output wiring of
-the array is its main cost.
+The extracted Ci1 is 5.67 pF, 0.37 pF above the 106 drawn units, and the extraction
+holds 410 fF between sump and x1p, mostly the units' own fringe and the array's tracks. The mean error at tt is 0.705 %FS against 0.657 on the
+first extraction and 0.03 on the schematic, and `doc/failures.rst` tells how much of the
+first gap came from stray trim. At ff_cold the modulator bench gives 0.897 %FS, 0.848 mW
+and 2.54 us. The modulator run takes 409 s of CPU at tt and 641 s at ff_cold (one other
+run on the machine), over the 5-minute budget. Magic extracts every finger as its own device, 607 transistors in
+integrator1 against 158 instances in its schematics, which is the likely cost. It is not
+confirmed yet.
 
 The offset, SNDR, stable amplitude, agreement, start-up logic and flow rows have no
 bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
+The noise figure above (15.8 uV at tt on the extraction) is from one corner only.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
