@@ -126,11 +126,12 @@ hold no part of the drawing.
 | ota2_loop | phase margin 72.0 deg |
 
 The extracted Ci1 is 5.67 pF, 0.37 pF above the 106 drawn units, and the extraction
-holds 410 fF between sump and x1p, mostly the units' own fringe and the array's tracks. The mean error at tt is 0.705 %FS against 0.657 on the
-first extraction and 0.03 on the schematic, and `doc/failures.rst` tells how much of the
-first gap came from stray trim. At ff_cold the modulator bench gives 0.897 %FS, 0.848 mW
-and 2.54 us. The modulator run takes 409 s of CPU at tt and 641 s at ff_cold (one other
-run on the machine), over the 5-minute budget. Magic extracts every finger as its own device, 607 transistors in
+holds 410 fF between sump and x1p, mostly the units' own fringe and the array's tracks.
+The mean error at tt is 0.705 %FS against 0.657 on the first extraction and 0.03 on the
+schematic, and `doc/failures.rst` tells how much of the first gap came from stray trim.
+At ff_cold the modulator bench gives 0.897 %FS, 0.848 mW and 2.54 us. The modulator run
+takes 409 s of CPU at tt and 641 s at ff_cold (with other runs on the machine), over the
+5-minute budget. Magic extracts every finger as its own device, 607 transistors in
 integrator1 against 158 instances in its schematics, which is the likely cost. It is not
 confirmed yet.
 
