@@ -307,3 +307,13 @@ channel, beside checkerboard rows that hold plates of both sides. Grounded shiel
 at both edges of every channel that holds an output cut the coupling to 73 fF, but raised x1p to vss to 361 fF, so the load on each side grew from about 454
 to 507 fF (``signoff extract signoff/integrator1.toml integrator1`` and the sum of the
 extracted capacitors; no settle run). The shields were not kept.
+
+Modulator run time on the redrawn extraction
+--------------------------------------------
+
+On the extraction of the redrawn integrator1 the modulator bench took 409 s of CPU at tt
+and 641 s at ff_cold (``signoff sim signoff/jarrah_loop.toml modulator --corner tt``,
+then ``--corner ff_cold``, with other runs on the machine), against the 5-minute budget.
+Magic extracts each finger as its own device, so integrator1 holds 607 transistors
+against 158 instances in its schematics. That is the likely cost, but it is not
+confirmed, and the overrun is not fixed yet.
