@@ -33,8 +33,9 @@ First review
      - serious
      - Bootstrapped switches (``bootsw``) on the input, cal, Cs2 and Cd2 paths to
        mid-rail nodes; single devices at refp, refn and vcmi.
-     - ``switches`` bench (``make switches``) at every corner. Not yet covered: the
-       trim bench with cal at vcm at ss_cold, and the crossing runs outside CI.
+     - ``switches`` bench (``make switches``) at every corner; the ``cal_short`` row
+       on the trim bench at ss_cold (worst bottom-plate distance from vcm as Cs1 is
+       sampled, 0.0092 mV against 0.1 mV). Not yet covered: the crossing runs outside CI.
    * - R3
      - A standard pfet_01v8 input pair needs about 2.0 V at ss_cold.
      - serious
@@ -45,8 +46,9 @@ First review
      - The trim unit ignored the MIM edge capacitance, so the step was 1.31 mV.
      - serious
      - Cu is a 1.03 um square, 2.78 fF with the model's edge term.
-     - Not covered yet: the trim bench and the ``offset_after_trim`` row are not
-       built.
+     - The trim bench prints each bit's measured step at every corner and sample
+       (bit 0 0.89 to 1.14 mV nominal over the corners). The ``offset_after_trim`` row
+       waits for the search half of the bench.
    * - R5
      - The settling budget took too small a load and missed the wrong-way kick of
        the feedthrough.
@@ -110,7 +112,9 @@ Second review
      - A whole-circuit bench with cal = 1 at codes 0 and 31.
      - ``trim_path`` bench with the rows ``trim_path_code0`` and
        ``trim_path_code31`` (means near -1.72 % and +1.72 % of full scale; -1.68 %
-       and +1.68 % at tt). The trim bench through ``swdrive`` is not built yet.
+       and +1.68 % at tt). The trim bench now drives integrator1 through ``swdrive`` per
+       mismatch sample, and the ``trim_weights`` row with its planted fault (bit 3 with
+       seven units) checks each bit's step.
    * - S2
      - The model has no distortion, so a first integrator whose gain falls at large
        x1 passes the SNDR row while the real SNDR is about 77 dB.

@@ -145,3 +145,35 @@ attempt on the row. Lowering the term needs a larger load against a proportional
 larger gm (power rises with it), weaker folding sinks and a larger input pair for the
 flicker, and the row is listed in ``signoff/pending`` with its figure.
 
+
+Trim steps under mismatch
+-------------------------
+
+The first trim bench run over 40 mismatch samples at tt (``signoff sim
+signoff/jarrah_loop.toml trim --corner tt``) gave bit 0 steps from 0.77 to 1.28 mV, with
+a spread near 0.1 mV (one sigma) on every bit whatever its weight, against 0.99 mV at
+nominal. The bank's units are MIM squares whose mismatch is about 0.4 %, so the spread
+comes from the switches. Sample 12 (bit 0 step 0.80 mV) was run again with ideal switches
+in place of bit 0's six inner-plate switches, the transistors kept on dummy nodes so that
+every other device keeps its draw. The step went to 1.02 mV, and to 0.97 mV with only the
+two phase-1 reset switches (w = 0.5, l = 0.15 to vcmi) made ideal. Their charge lands on
+the small inner node and goes to sump or sumn by the bit, so its mismatch between the two
+banks moves the step and not only the offset.
+
+Over 40 samples at every corner (``signoff sim signoff/jarrah_loop.toml trim --corner
+tt,ss_hot,ss_cold,ff_cold -j 2``) the bit 0 step spans 0.77 to 1.28 mV at tt, 0.96 to
+1.23 mV at ss_hot, 1.00 to 1.25 mV at ss_cold and 0.56 to 1.23 mV at ff_cold, and the
+worst departure of a bit from its binary weight reaches 34 % at tt and 68 % at ff_cold.
+This is not fixed. It does not touch offset_before_trim, but a step that departs from its
+binary weight can leave a residual of more than one step after the search, so the search
+bench must use each sample's measured steps, and larger reset switches are the first
+candidate if offset_after_trim misses.
+
+Output common mode at ff_cold
+-----------------------------
+
+The clean spec run inside ``signoff run signoff/jarrah_loop.toml --only faults`` on
+2026-12-23 gave startup_us = 30.17 us at ff_cold against the 5 us row (2.83 to 3.12 us at
+the other corners). OTA2's output common mode settles by about 3 us but then sits 17 to
+20 mV under vcm for the rest of the run, so the 20 mV criterion is crossed again near its
+end. The cause is not found yet, and no cell was changed in that run.

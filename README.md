@@ -68,8 +68,37 @@ integrator once it is drawn. The noise figure is an estimate from kT/C and a hel
 | trim_path_code0 (T), cal = 1, code 0 | -2.6 to -0.8 %FS | -1.68 | | | | met |
 | trim_path_code31 (T), cal = 1, code 31 | 0.8 to 2.6 %FS | 1.68 | | | | met |
 
-The offset, SNDR, stable amplitude, agreement, start-up logic and flow rows have no
-bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
+### Trim bench
+
+The trim bench (`benches/trim.tcl`) holds integrator1 with bias, ladder, clockgen and
+swdrive at cal = 1, with a bench decision of alternating +1 and -1 fed to swdrive's q and
+qb, so the DAC charge cancels over each pair of cycles and x1 drifts by the offset alone.
+It starts from an operating point in phase 2 and runs codes 16, 17, 18, 20, 24 and 0 as
+segments of one 14-cycle transient. The offset of a code is the mean drift of x1 a cycle
+divided by a1, and a1 is measured on the same path from the DAC step (0.2082 against
+20/96 = 0.2083 from `tcl/coefficients.txt`). offset_before_mv is the offset at code 16,
+so it holds that code's +0.5 step. The figures below come from `signoff sim
+signoff/jarrah_loop.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2` (40 samples a corner)
+and the nominal rows from the clean spec run of `signoff run signoff/jarrah_loop.toml
+--only faults`, both on 2026-12-23.
+
+| Corner | offset_before_mv mean | sigma | worst magnitude | bit 0 step, nominal (40 samples) | bit 4 step, nominal |
+|---|---|---|---|---|---|
+| tt | 0.88 | 1.67 | 4.93 | 0.990 (0.77 to 1.28) | 15.89 |
+| ss_hot | 0.98 | 1.71 | 5.08 | 1.093 (0.96 to 1.23) | 17.83 |
+| ss_cold | 0.97 | 1.72 | 5.12 | 1.141 (1.00 to 1.25) | 17.89 |
+| ff_cold | 0.82 | 1.63 | 4.89 | 0.893 (0.56 to 1.23) | 14.00 |
+
+Every sample lies well inside the +/-15.5 mV trim range. The input pair alone gives
+10.9 mV um / sqrt(48 um2) = 1.57 mV by Pelgrom's rule, and the loads and switches add the
+rest. The bit steps spread by about 0.1 mV a bit under mismatch (Design failures, Trim
+steps under mismatch). The project rows trim_weights (0.288 % at tt against 5 %, from the
+nominal `trim_steps` bench) and cal_short (0.0092 mV at ss_cold against 0.1 mV) are met.
+One trim sample takes 12.8 CPU s at tt (11.3 to 15.2) and 18.6 at ff_cold (15.8 to 22.4),
+two runs at a time.
+
+The offset after trim, SNDR, stable amplitude, agreement, start-up logic and flow rows
+have no bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
