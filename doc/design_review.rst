@@ -141,3 +141,90 @@ Second review
        has the lower margin at every corner (OTA1 66.7 against 85.4 degrees, OTA2
        66.2 against 84.3 degrees at ff_cold, in the sign-off run of the README's
        results table).
+
+Third review
+------------
+
+The first cut was read again at review after it landed: its netlists, the waveforms of
+a sign-off run at the four corners, and patched copies of two benches at one corner
+each (T1, T3). The plan of the parts not yet built was read as well (T7). Each case and
+its cover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The noise bench referred x1's held-phase noise by a1 = Cs1/Ci1, so the
+       summing-node noise reached the input multiplied by Ctot/Cs1 (about 6).
+     - serious
+     - The bench runs .noise at the summing nodes and refers it 1:1, times
+       (Cs1 + Ctrim)/Cs1 = 1.086. The phase-2 switch noise stays in 4kT/Cs1 and is
+       counted once more in the summing-node total (11 to 15 % of it), on purpose,
+       because the summing-node voltage misses the part across Cs1's bottom plate.
+       OTA1 was then resized for noise (the pair four times wider, the sinks at twice
+       the current density).
+     - Tcl tests of the referral that catch Ctot/Cs1 in place of 1 and a factor of 2;
+       ``make ktc`` runs an RC with a 1 pF MIM capacitor through the bench's sweep
+       and requires kT/C within 2 % (0.3 % under at tt); the bench prints each term
+       and the five largest devices; the ``noise`` row at every corner.
+   * - T2
+     - The coefficients were scaled on an assumed 0.45 V one-sided swing.
+     - serious
+     - The ``swing`` bench measures at ss_cold the range over which each OTA with its
+       load keeps 60 dB of incremental gain (OTA1 0.523 V below and 0.429 V above vcm,
+       OTA2 0.505 and 0.423 V). The script takes 0.523 V less the x1 common-mode dip
+       of T6 (0.116 V) below and 0.423 V above, and gives a1 = 0.1898, so Ci1 is now
+       106 units (5.3 pF), Ci2 24, Cs2 9 and Cd2 4 units.
+     - ``tcl/coefficients.txt`` quotes the swing; ``signoff sim signoff/jarrah_loop.toml
+       swing --corner ss_cold``. The model's fitted first-integrator curve (S2) is not
+       built yet.
+   * - T3
+     - The whole-circuit benches loosened trtol and chgtol, which made them slower and
+       moved the weighted mean by 0.048 % of full scale.
+     - serious
+     - Default error control. ngspice capped the step at the 1 ns print step, so the
+       benches now give a 4 ns cap, which kept the weighted mean, power and start-up
+       time to the last printed digit at tt and ff_cold.
+     - Both sets of runs in ``doc/failures.rst`` (Whole-circuit run time); the CPU
+       time of every whole-circuit run in the closing notes.
+   * - T4
+     - Devices written with m= carry one finger's mismatch, about 2.8 times too much
+       for an m = 8 pair.
+     - serious
+     - OTA1 and OTA2's pairs, sinks, cmc sinks and loads are repeated instances of
+       their original fingers, and every m = N instance passes mult = N, which the kit
+       uses to size the draw. A first rewrite into wide single fingers broke the cmref
+       replica's tracking at ff_cold and was dropped (``doc/failures.rst``).
+     - The trim bench's offset spread over 40 samples at four corners, against a
+       Pelgrom estimate in the README.
+   * - T5
+     - vcm sits 7 to 14 mV under its 0.9 V tap with 6.6 mV of ripple a cycle.
+     - minor
+     - Left as it is. vcm only sets common modes: it is the CMFB target of both OTAs,
+       the level that Cs2 and Cd2 return to on both sides at once, and the cal short,
+       which ties both inputs to the same node. Its droop and ripple are common to
+       both sides, so they reach the differential path only through the mismatch of
+       the two sides' capacitors and switches.
+     - ``vcm_mean_v`` and ``vcm_ripple_mv`` printed by the modulator bench (0.888 V
+       and 5.3 mV at tt, 0.892 V and 6.2 mV at ff_cold, on the schematic).
+   * - T6
+     - x1's common mode falls 72 mV (tt) and 104 mV (ss_cold) for about 15 ns after
+       phase 2 begins.
+     - minor
+     - Measured and subtracted from the swing of T2. The cause is not found: the
+       settle bench, with ideal phases and a held decision, shows no dip, so it comes
+       from clockgen, swdrive or the comparator.
+     - ``x1_cm_kick_phase2_mv`` and ``x1_cm_kick_phase1_mv`` and x1's per-side extremes
+       printed by the modulator bench.
+   * - T7
+     - A trim sample of seven transients from a supply ramp costs about 55 CPU s at
+       tt and 140 s at ff_cold, which takes sign-off past 40 minutes.
+     - serious
+     - TRIM_FIX
+     - TRIM_COVER
