@@ -226,5 +226,10 @@ its cover:
      - A trim sample of seven transients from a supply ramp costs about 55 CPU s at
        tt and 140 s at ff_cold, which takes sign-off past 40 minutes.
      - serious
-     - TRIM_FIX
-     - TRIM_COVER
+     - The trim bench starts in phase 2 from an operating point set by bench DC paths,
+       with no supply ramp, and runs codes 16, 17, 18, 20, 24 and 0 as segments of one
+       14-cycle transient, changing the trim pins between segments.
+     - One sample took 12.8 CPU s at tt and 18.6 s at ff_cold on the schematic (40
+       samples a corner, two runs at a time). On the extracted integrator1 a sample at
+       tt took about 59 CPU s, over the 25 s budget, which stays in
+       ``signoff/pending`` under runtime.

@@ -344,8 +344,10 @@ candidate if offset_after_trim misses.
 Output common mode at ff_cold
 -----------------------------
 
-The clean spec run inside ``signoff run signoff/jarrah_loop.toml --only faults`` on
-2026-12-23 gave startup_us = 30.17 us at ff_cold against the 5 us row (2.83 to 3.12 us at
-the other corners). OTA2's output common mode settles by about 3 us but then sits 17 to
-20 mV under vcm for the rest of the run, so the 20 mV criterion is crossed again near its
-end. The cause is not found yet, and no cell was changed in that run.
+A clean spec run of the trim branch (``signoff run signoff/jarrah_loop.toml --only
+faults``, 2026-12-23) gave startup_us = 30.17 us at ff_cold against the 5 us row (2.83 to
+3.12 us at the other corners): OTA2's output common mode settled by about 3 us and then
+sat 17 to 20 mV under vcm. That branch still held the wide-instance OTAs of "Matched
+devices as wide instances" above, which is the cause. With the matched devices in their
+original fingers the modulator bench gives 2.54 us at ff_cold on the schematic
+(``signoff sim signoff/jarrah_loop.toml modulator --corner ff_cold``).
