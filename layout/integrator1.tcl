@@ -356,7 +356,8 @@ foreach name {xmdpp xmdnp xmdpn xmdnn xmtp1 xmtn1 xmtp2 xmtn2 xmtoa1 xmtoa2 xmto
 lappend transistor_rows $switch_row
 set trim_switches {}
 foreach name [lsort [dict keys $devices xmi*]] { lappend trim_switches [list $name 1] }
-lappend transistor_rows $trim_switches
+# the trim switches sit level with the trim units, to keep the inner-plate spines short
+set transistor_rows [linsert $transistor_rows 7 $trim_switches]
 foreach pair {{xinp xinn} {xcalp xcaln}} {
     set row {}
     foreach switch $pair {
@@ -542,6 +543,34 @@ foreach placed $transistor_layout {
     incr row_index
 }
 set transistor_channels [expr {$row_index + 1}]
+
+# quiet tracks around the trim nets
+# The inner-plate tracks sit together between vss and vcmi, bit 0 in the middle, so that
+# neither summing node, an outer plate nor a control line runs beside them. Below the
+# outer-plate switches vss goes last, between toa, tob and the trim controls.
+proc trim_order {nets} {
+    set inner {}
+    foreach bank {a b} {
+        set bits [lsort [lsearch -all -inline $nets ti$bank*]]
+        if {$bank eq "a"} { set bits [lreverse $bits] }
+        lappend inner {*}$bits
+    }
+    if {[llength $inner]} {
+        set ordered {}
+        foreach net $nets {
+            if {$net ni $inner && $net ni {vss vcmi}} { lappend ordered $net }
+        }
+        return [concat $ordered vss $inner vcmi]
+    }
+    if {"toa" in $nets && "vss" in $nets} {
+        set index [lsearch -exact $nets vss]
+        return [concat [lreplace $nets $index $index] vss]
+    }
+    return $nets
+}
+dict for {key nets} $channel_tracks {
+    if {[lindex $key 2] eq "down"} { dict set channel_tracks $key [trim_order $nets] }
+}
 
 # row positions from the channel heights
 set y 0
