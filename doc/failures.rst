@@ -318,6 +318,42 @@ Magic extracts each finger as its own device, so integrator1 holds 607 transisto
 against 158 instances in its schematics. That is the likely cost, but it is not
 confirmed, and the overrun is not fixed yet.
 
+Bit 0 step on the extraction
+----------------------------
+
+On the extraction of integrator1 the nominal trim bench (``signoff sim
+signoff/jarrah_loop.toml trim_steps --corner tt``) gave steps of 0.59, 1.945, 3.79, 7.69
+and 16.29 mV, so trim_weights was 72.5 % against 5 % (0.29 % on the schematic), and the
+modulator bench gave a mean error of 0.705 %FS at tt. ``signoff extract
+signoff/integrator1.toml integrator1`` showed 4.9 fF from tia0 to sumn and 3.1 fF from
+tob to trn0, both between neighbouring metal1 tracks of the channels around the trim
+switches, and 48 to 60 fF on each of tia0 and tib0, most of it on their spines, which ran
+120 um from the trim units down to the trim switches near the bottom of the cell.
+
+Runs of the bench's own deck with chosen capacitors taken out of the extracted netlist
+(diagnostic only) showed that capacitance from bit 0's and bit 1's inner plates to other
+inner plates does not move the steps, while their capacitance to fixed nets (vss, vcmi,
+bsp and bsn) does: taking those out alone brought the weight error from 24 % to 3.7 %.
+The control lines' capacitance to the OTA and the outer plates did not move the steps.
+
+The trim switches are now the eighth transistor row, level with the trim units, which
+cuts the inner-plate spines to about 40 um. In the channel below them the inner-plate
+tracks lie together between vss and vcmi with bit 0 in the middle, and below the
+outer-plate switches vss lies between toa, tob and the trim controls. The cell keeps its
+488 by 310.3 um. The steps are now 1.160, 2.629, 3.992, 7.862 and 15.796 mV, a weight
+error of 15.3 %, so trim_weights is still missed. The mean error of the modulator bench
+fell to 0.016 %FS at tt (``signoff sim signoff/jarrah_loop.toml modulator --corner tt``),
+so the code-independent part of the earlier gap came from the trim wiring. ``signoff run
+signoff/integrator1.toml`` ends in SIGNOFF PASS, with settling of 46.1 ns at tt, 64.8 at
+ss_hot, 58.3 at ss_cold and 43.8 at ff_cold.
+
+An extra 1.2 um after each inner-plate track lowered bit 0's plates to 31 and 35 fF but
+took the weight error to 24.2 % (bit 0 step 1.30 mV) and the cell to 331.9 um, so it was
+not kept. Bit 0 has one unit of 2.8 fF against 35 to 43 fF of wiring, and the steps follow
+the wiring's capacitance to fixed nets rather than its total. The next step is to give
+each inner plate wiring to fixed nets in proportion to its units, or to shield the bit 0
+and bit 1 tracks with their own bank's outer plate.
+
 Trim steps under mismatch
 -------------------------
 
