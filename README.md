@@ -73,8 +73,9 @@ holds it simulates the extraction. In the extraction the nets inside a subcell a
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/jarrah_loop.toml` on
-2026-12-23 (verdict SIGNOFF OPEN), and every figure is on the schematic, with estimated
+The table below is the first cut's, kept for reference: every figure comes from one run of
+`signoff run signoff/jarrah_loop.toml` on 2026-12-23 (verdict SIGNOFF OPEN) before the
+third review's repairs, and every figure is on the schematic, with estimated
 wire loads and no layout yet. Rows marked X are to be judged on the extracted first
 integrator once it is drawn. The noise figure is an estimate from kT/C and a held-phase
 `.noise` run, because ngspice has no periodic noise analysis.
@@ -98,46 +99,39 @@ integrator once it is drawn. The noise figure is an estimate from kT/C and a hel
 ### Extracted first integrator
 
 Since integrator1 was drawn, every bench that holds it simulates its capacitance-only
-extraction (7.24 pF of wiring in all, `integrator1.wiring_fF`). The schematics have lost
-their wire-load estimates, which also changes the cm_loop bench: it holds ota1 and cmfb
-on their own, so it still runs on schematics. `signoff run signoff/integrator1.toml` ends
-in SIGNOFF PASS. DRC is clean in Magic and KLayout, and LVS matches 39 ports. Magic
-extracts 1040 devices (433 MIM units with the dummies and 607 transistor fingers), which
-netgen merges to 192 on each side. The cell is 488.0 by 310.3 um (0.151 mm2), and the Cs1
-plate swap in `tests/faults/` is caught by lvs. The extraction takes 5.4 s of CPU
-(`signoff extract signoff/integrator1.toml integrator1`).
+extraction (7.18 pF of wiring in all, `integrator1.wiring_fF`). The schematics have lost
+their wire-load estimates. The cm_loop bench holds ota1 and cmfb on their own, so it
+still runs on schematics. `signoff run signoff/integrator1.toml` ends in SIGNOFF PASS:
+DRC is clean in Magic and KLayout, LVS matches (Magic extracts 1040 devices, 433 MIM
+units with the dummies and 607 transistor fingers), the cell is 488.0 by 310.3 um
+(0.151 mm2), and the Cs1 plate swap in `tests/faults/` is caught by lvs.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling (X) | at most 80 ns | 45.2 | 65.2 | 59.4 | 43.6 |
+| settling (X) | at most 80 ns | 46.1 | 64.8 | 58.3 | 43.8 |
 
-Each bench once at tt on the extraction above, `signoff sim signoff/jarrah_loop.toml
-BENCH --corner tt`. The cm_loop and ota2_loop figures come from the first extraction and
-hold no part of the drawing.
+These come from the last `signoff run signoff/integrator1.toml` of 2026-12-23. The
+figures below come from single `signoff sim signoff/jarrah_loop.toml BENCH --corner C`
+runs on the extraction, some of them on the drawing before the last trim-bank change
+(marked earlier drawing). No whole `signoff run signoff/jarrah_loop.toml` was made on the
+final drawing in this session, so the CI log holds the figures of record.
 
-| Bench | Figures at tt |
+| Bench | Figures |
 |---|---|
-| ota1_loop | gain 68.3 dB, phase margin 75.6 deg, Ci found 5.67 pF |
-| settle | 45.2 ns |
-| noise | 15.8 uV in band (OTA white 9.3 uV, flicker 4.8 uV, kT/C of Cs1 11.4 uV, trim 3.3 uV) |
-| cm_loop | 93.6 deg (ota1), 84.5 deg (ota2), schematics |
-| modulator | mean error 0.705 %FS, power 0.805 mW, start-up 2.73 us, 409 s of CPU |
-| trim_path | -1.683 %FS at code 0, 1.635 %FS at code 31 |
-| ota2_loop | phase margin 72.0 deg |
+| ota1_loop, tt, earlier drawing | gain 68.3 dB, phase margin 75.6 deg, Ci found 5.67 pF |
+| noise, tt, earlier drawing | 15.8 uV in band (summing-node white 9.3 uV, flicker 4.8 uV, kT/C of Cs1 11.4 uV, trim 3.3 uV), an estimate |
+| modulator, tt | mean error 0.016 %FS, power 0.805 mW, start-up 2.73 us, 375 s of CPU |
+| modulator, ss_hot and ss_cold, earlier drawing | mean error 0.609 %FS, start-up 3.12 and 2.83 us |
+| modulator, ff_cold, earlier drawing | mean error 0.897 %FS, start-up 2.54 us, 641 s of CPU |
+| trim_path, tt, earlier drawing | -1.683 %FS at code 0, 1.635 %FS at code 31 |
+| trim_steps, tt | steps 1.160, 2.629, 3.992, 7.862, 15.796 mV, weight error 15.3 %, missed (5 %) |
 
-The extracted Ci1 is 5.67 pF, 0.37 pF above the 106 drawn units, and the extraction
-holds 410 fF between sump and x1p, mostly the units' own fringe and the array's tracks.
-The mean error at tt is 0.705 %FS against 0.657 on the first extraction and 0.03 on the
-schematic, and `doc/failures.rst` tells how much of the first gap came from stray trim.
-At ff_cold the modulator bench gives 0.897 %FS, 0.848 mW and 2.54 us. The modulator run
-takes 409 s of CPU at tt and 641 s at ff_cold (with other runs on the machine), over the
-5-minute budget. Magic extracts every finger as its own device, 607 transistors in
-integrator1 against 158 instances in its schematics, which is the likely cost. It is not
-confirmed yet.
-
-The offset, SNDR, stable amplitude, agreement, start-up logic and flow rows have no
-bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
-The noise figure above (15.8 uV at tt on the extraction) is from one corner only.
+The trim bank's inner plates carry 35 to 43 fF of wiring to fixed nets against a 2.8 fF
+unit, which moves the small bits, and `trim_weights` is open in `signoff/pending` with its
+attempts. The whole-circuit run takes more than 5 CPU minutes on the extraction, likely
+because Magic extracts every finger as its own device, and it is listed under runtime.
+The noise row, on the schematic, was 16.4 to 20.3 uV over the four corners after the
+noise referral was mended and OTA1 resized (`doc/failures.rst`, Noise referral).
 
 ### Trim bench
 
