@@ -163,7 +163,7 @@ One trim sample takes 12.8 CPU s at tt (11.3 to 15.2) and 18.6 at ff_cold (15.8 
 two runs at a time.
 
 The offset after trim, SNDR, stable amplitude, agreement, start-up logic and flow rows
-have no bench yet. `signoff/pending` lists them, the noise miss and every part still to build.
+have no bench yet. `signoff/pending` lists them and every part still to build.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
