@@ -21,6 +21,10 @@ Ian xint1.sumn 0 DC 0 AC {ka}
 Ibp 0 x1p DC 0 AC {kb}
 Ibn x1n 0 DC 0 AC {kb}
 
+* one 50 fF unit at this corner's MIM parameters, so that the Ci check follows the cap corner
+Vunit unit 0 DC 0 AC 1
+XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
 .control
 let worst_pm = 1000
 let worst_gain = 1000
@@ -68,7 +72,10 @@ foreach phase 2 1
   let ci = imag(yci) / (2 * pi * frequency)
   meas ac ci_found find ci at=1e6
   echo "phase $phase: Ci found $&ci_found F"
-  if abs(ci_found / 5.3e-12 - 1) > 0.2
+  let cunit = abs(i(Vunit)) / (2 * pi * frequency)
+  meas ac cunit_found find cunit at=1e6
+  * Ci1 is 106 units; the extraction adds its wiring on top
+  if abs(ci_found / (106 * cunit_found) - 1) > 0.2
     echo "error: the loop admittances do not give Ci, so the loop gain is not trusted"
     quit 1
   end

@@ -387,3 +387,14 @@ sat 17 to 20 mV under vcm. That branch still held the wide-instance OTAs of "Mat
 devices as wide instances" above, which is the cause. With the matched devices in their
 original fingers the modulator bench gives 2.54 us at ff_cold on the schematic
 (``signoff sim signoff/jarrah_loop.toml modulator --corner ff_cold``).
+
+Ci check of ota1_loop at the cap-high corners
+---------------------------------------------
+
+``ota1_loop`` checks its admittance method on every run by recovering Ci1, and it held
+the found value within 20 % of a fixed 5.3 pF. On the extraction at ss_hot it found
+6.51 pF, because a cap-high unit is 57.9 fF rather than 50 fF and the drawing adds about
+0.37 pF of wiring, so the bench stopped. It now measures one 50 fF unit at the run's
+own corner and compares the found Ci1 with 106 such units. ``signoff sim
+signoff/jarrah_loop.toml ota1_loop --corner ss_hot,ss_cold,tt,ff_cold`` then gave 67.5 to
+68.5 dB and at least 71.9 degrees on the extraction.
