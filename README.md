@@ -121,8 +121,9 @@ final drawing in this session, so the CI log holds the figures of record.
 | ota1_loop, tt, earlier drawing | gain 68.3 dB, phase margin 75.6 deg, Ci found 5.67 pF |
 | noise, tt, earlier drawing | 15.8 uV in band (summing-node white 9.3 uV, flicker 4.8 uV, kT/C of Cs1 11.4 uV, trim 3.3 uV), an estimate |
 | modulator, tt | mean error 0.016 %FS, power 0.805 mW, start-up 2.73 us, 375 s of CPU |
-| modulator, ss_hot and ss_cold, earlier drawing | mean error 0.609 %FS, start-up 3.12 and 2.83 us |
-| modulator, ff_cold, earlier drawing | mean error 0.897 %FS, start-up 2.54 us, 641 s of CPU |
+| modulator, ss_hot | mean error 0.0321 %FS, power 0.761 mW, start-up 3.12 us |
+| modulator, ff_cold | mean error 0.016 %FS, power 0.848 mW, start-up 2.44 us |
+| modulator, ss_cold, earlier drawing | mean error 0.609 %FS, start-up 2.83 us |
 | trim_path, tt, earlier drawing | -1.683 %FS at code 0, 1.635 %FS at code 31 |
 | trim_steps, tt | steps 1.160, 2.629, 3.992, 7.862, 15.796 mV, weight error 15.3 %, missed (5 %) |
 
