@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath ktc layout png signoff coefficients switches crossings pending summary
+.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches crossings pending summary
 
-all: layout
+all: extracted
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
 
 test: tcltest layout dcpath ktc signoff pending summary
@@ -19,7 +19,7 @@ tcltest:
 	tclsh tests/all.tcl | tee build/tcltest.log
 
 # the AC and noise benches must stop when their DC path is lost
-dcpath: layout
+dcpath: extracted
 	@mkdir -p build
 	tclsh tests/dcpath.tcl | tee build/dcpath.log
 
@@ -34,10 +34,17 @@ layout:
 	    { tail -20 build/layout/integrator1.log; exit 1; }
 	@grep '^integrator1:' build/layout/integrator1.log
 
+# Magic's flat extraction of integrator1 with its parallel fingers and MIM units merged,
+# the netlist that every bench of signoff/jarrah_loop.toml simulates
+extracted: layout
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1
+	tclsh layout/merge_fingers.tcl build/extracted/integrator1.spice build/merged/integrator1.spice
+
 png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/integrator1.gds doc/integrator1_layout.png
 
-signoff: layout
+signoff: extracted
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \
@@ -50,7 +57,7 @@ pending:
 coefficients:
 	tclsh tcl/coefficients.tcl
 
-switches:
+switches: extracted
 	@set -e; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/jarrah_loop.toml switches --corner $$corner; \
 	done
@@ -58,7 +65,7 @@ switches:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := ota1_loop ota2_loop cm_loop settle noise switches modulator
-crossings:
+crossings: extracted
 	@mkdir -p build
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    --out build/crossings/sim | tee build/crossings.log

@@ -398,3 +398,23 @@ the found value within 20 % of a fixed 5.3 pF. On the extraction at ss_hot it fo
 own corner and compares the found Ci1 with 106 such units. ``signoff sim
 signoff/jarrah_loop.toml ota1_loop --corner ss_hot,ss_cold,tt,ff_cold`` then gave 67.5 to
 68.5 dB and at least 71.9 degrees on the extraction.
+
+Run time on the extraction
+--------------------------
+
+On Magic's extraction of integrator1 the modulator bench took 375 to 409 CPU s at tt and
+641 s at ff_cold, against 5 CPU minutes a corner, and one trim sample about 59 s at tt,
+against 25 s. Magic writes every finger as its own device: 607 transistor lines and 433
+MIM units, against 158 transistor instances in the schematic, each finger with its own
+model evaluation and each MIM unit with its two series resistors and their nodes.
+``layout/merge_fingers.tcl`` now merges the parallel fingers of Magic's netlist into one
+line with m and mult set to the finger count, as the schematic writes its matched devices,
+and the parallel MIM units into one line with m and mf set to the unit count (130
+transistor and 25 MIM lines). ``make extracted`` writes it, and ``signoff/jarrah_loop.toml``
+signs off on it by its ``extracted`` key; ``signoff/integrator1.toml`` still simulates
+Magic's netlist as it is. On the same drawing, ``signoff sim signoff/jarrah_loop.toml
+trim_steps --corner tt`` gave a weight error of 15.31 % on Magic's netlist and 15.37 % on
+the merged one (the same steps within 0.01 mV), and the modulator bench at tt gave the
+same mean error, 0.016 %FS, and power, 0.805 mW, in 186 CPU s; at ff_cold it took 232 s.
+A trim sample took about 14 CPU s at tt (``signoff sim ... trim --corner tt --samples 2``,
+42 s for the nominal run and two samples).

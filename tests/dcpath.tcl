@@ -6,7 +6,7 @@ file delete -force $copy
 file mkdir $copy
 exec rsync -a --exclude /build --exclude /.git $root/ $copy/
 file mkdir [file join $copy build]
-exec rsync -a [file join $root build layout] [file join $copy build]
+exec rsync -a [file join $root build layout] [file join $root build merged] [file join $copy build]
 exec patch -p1 -d $copy -i [file join $root tests faults no_dc_path.patch]
 
 cd $copy
