@@ -190,9 +190,13 @@ its cover:
      - serious
      - Default error control. ngspice capped the step at the 1 ns print step, so the
        benches now give a 4 ns cap, which kept the weighted mean, power and start-up
-       time to the last printed digit at tt and ff_cold.
-     - Both sets of runs in ``doc/failures.rst`` (Whole-circuit run time); the CPU
-       time of every whole-circuit run in the closing notes.
+       time to the last printed digit at tt and ff_cold. On the extraction the benches
+       simulate Magic's netlist with its parallel fingers merged
+       (``layout/merge_fingers.tcl``).
+     - Both sets of runs in ``doc/failures.rst`` (Whole-circuit run time, Run time on
+       the extraction). On the final drawing before its last trim-bank change, the
+       modulator bench took 186, 172, 178 and 232 CPU s at tt, ss_hot, ss_cold and
+       ff_cold (``signoff sim ... modulator --corner C``, one corner a run).
    * - T4
      - Devices written with m= carry one finger's mismatch, about 2.8 times too much
        for an m = 8 pair.
@@ -230,6 +234,6 @@ its cover:
        with no supply ramp, and runs codes 16, 17, 18, 20, 24 and 0 as segments of one
        14-cycle transient, changing the trim pins between segments.
      - One sample took 12.8 CPU s at tt and 18.6 s at ff_cold on the schematic (40
-       samples a corner, two runs at a time). On the extracted integrator1 a sample at
-       tt took about 59 CPU s, over the 25 s budget, which stays in
-       ``signoff/pending`` under runtime.
+       samples a corner, two runs at a time). On Magic's extraction a sample at tt took
+       about 59 CPU s; on the merged netlist about 14 s (``signoff sim ... trim
+       --corner tt --samples 2``).
