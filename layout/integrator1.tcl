@@ -382,11 +382,18 @@ set plate_margin 1.4
 # node, with a quiet track between the two sides. The trim outer plates sit nearest the
 # row, apart from the inner-plate tracks, so that every inner-plate stub crosses both of
 # them alike: a trim unit is only 2.8 fF, and stray coupling from toa or tob to an inner
-# plate acts as trim.
+# plate acts as trim. In a trim channel the inner-plate tracks lie between two vss
+# tracks, the first shielding them from the bottom plates of the row above (Cs1 or the
+# other trim row) and the second from toa and tob.
 proc cap_channel_nets {row} {
     set nets {}
     foreach item $row {
         foreach net [lrange $item 2 3] { if {$net ni $nets} { lappend nets $net } }
+    }
+    set inner [lsort [lsearch -all -inline $nets ti*]]
+    if {[llength $inner]} {
+        if {[lsort $nets] ne [lsort [concat $inner vss toa tob]]} { error "trim row with nets $nets" }
+        return [concat vss $inner shield toa tob]
     }
     set ordered {}
     foreach net {x1p sump bsp tsp} {
@@ -395,7 +402,7 @@ proc cap_channel_nets {row} {
     foreach net [lsort $nets] {
         if {[string match ti* $net]} { lappend ordered $net }
     }
-    foreach net {vss tsn bsn sumn x1n toa tob} {
+    foreach net {vss tsn bsn sumn x1n} {
         if {$net in $nets} { lappend ordered $net }
     }
     foreach net $nets {
@@ -404,14 +411,22 @@ proc cap_channel_nets {row} {
     return $ordered
 }
 
+# The upper trim row's channel lies level with the gate channel of the trim switches,
+# whose p1 track runs into the corridor just above it, so its inner-plate tracks start
+# lower, out of that track's reach.
 set y 0
 set cap_layout {}
+set upper_trim 1
 foreach row $cap_rows {
     set nets [cap_channel_nets $row]
     set tracks [dict create]
     set ty [expr {$y - $plate_margin - 0.2}]
     foreach net $nets {
-        if {$net eq "toa"} { set ty [expr {$ty - 2.0}] }
+        if {$net eq "toa"} { set ty [expr {$ty - 0.8}] }
+        if {$net eq "tia0" && $upper_trim} {
+            set ty [expr {$ty - 2.4}]
+            set upper_trim 0
+        }
         dict set tracks $net $ty
         set ty [expr {$ty - $cap_track_pitch}]
     }
@@ -568,8 +583,15 @@ proc trim_order {nets} {
     }
     return $nets
 }
+# p1 goes first above the trim switches, clear of the inner-plate spines, whose tops
+# reach down from the trim rows: p1 swings 1.8 V, so 0.06 fF more from p1 to one bank's
+# inner plate than to the other's moves that bit's step by a fifth of a unit.
 dict for {key nets} $channel_tracks {
     if {[lindex $key 2] eq "down"} { dict set channel_tracks $key [trim_order $nets] }
+    if {[lindex $key 2] eq "up" && [lsearch $nets trp*] >= 0 && "p1" in $nets} {
+        set index [lsearch -exact $nets p1]
+        dict set channel_tracks $key [linsert [lreplace $nets $index $index] 0 p1]
+    }
 }
 
 # row positions from the channel heights
@@ -611,7 +633,9 @@ dict for {key nets} $channel_tracks {
 }
 foreach entry $cap_layout {
     lassign $entry row top tracks
-    foreach net [dict keys $tracks] { dict lappend seen $net [list c $top] }
+    foreach net [dict keys $tracks] {
+        if {$net ne "shield"} { dict lappend seen $net [list c $top] }
+    }
 }
 set labelled [concat [dict get $subckts integrator1 ports] {sump sumn xota/cmc xota/cmref}]
 set spines {x1p vdd sump vss sumn ib x1n toa tob}
@@ -622,6 +646,18 @@ foreach net [lsort [dict keys $seen]] {
 foreach net $labelled {
     if {$net ni $spines} { lappend spines $net }
 }
+
+# p1 moves right of the trim controls, so that its track above the trim switches never
+# runs beside the inner-plate tracks of the array. Its spine then crosses every
+# inner-plate track below the trim switches once, alike for both banks. It sits beside
+# vcmi, because a long neighbour such as tsn would take a charge from p1 on one side only
+# (11.5 mV of offset when it sat beside tsn).
+set index [lsearch -exact $spines p1]
+set spines [lreplace $spines $index $index]
+set last [lindex [lsearch -all -regexp $spines {^tr[pn]\d}] end]
+set index [lsearch -exact $spines vcmi]
+if {$index < $last} { error "vcmi spine left of the trim controls" }
+set spines [linsert $spines [expr {$index + 1}] p1]
 set spine_pitch 0.8
 set cap_width [expr {($columns + 2) * $unit_pitch}]
 set corridor_left [expr {$cap_width + 3.0}]
@@ -673,8 +709,16 @@ foreach entry $cap_layout {
             }
         }
     }
+    # the shield spans the row and joins the vss spine
+    if {[dict exists $tracks shield]} {
+        set left 1e9
+        dict for {net span} $extent { set left [expr {min($left, [lindex $span 0])}] }
+        dict set extent shield [list $left $left]
+        dict set tracks shield [list vss [dict get $tracks shield]]
+    }
     dict for {net ty} $tracks {
         lassign [dict get $extent $net] ex1 ex2
+        if {$net eq "shield"} { lassign $ty net ty }
         if {[dict exists $spine_x $net]} {
             set ex2 [dict get $spine_x $net]
             rect via2 [expr {$ex2 - 0.2}] [expr {$ty - 0.2}] [expr {$ex2 + 0.2}] [expr {$ty + 0.2}]
