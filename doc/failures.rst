@@ -354,6 +354,64 @@ the wiring's capacitance to fixed nets rather than its total. The next step is t
 each inner plate wiring to fixed nets in proportion to its units, or to shield the bit 0
 and bit 1 tracks with their own bank's outer plate.
 
+Before the next redraw we listed every capacitor on the inner plates of the extraction
+and ran the bench's own deck with chosen capacitors changed (diagnostic only). The
+summing nodes' common mode sits within 5 mV of vcmi at the end of phase 2 in this bench,
+so strays to vss and vcmi have little to act on: taking every inner-plate capacitor to
+vss and vcmi out left the error at 15.6 %. The lever is p1. An inner plate floats from
+the end of its reset until phase 2, so a capacitance from p1 hands the summing node its
+value times the full 1.8 V swing, and toggling a bit moves 3.6 V times the difference
+between the two banks' capacitance to p1. tia0 had 0.168 fF to p1 and tib0 0.103 fF,
+about a fifth of a step. Taking the inner plates' capacitance to p1 out alone gave 4.7 %,
+and with that to bsp and bsn as well 1.1 %. Setting every bank a capacitance and its
+bank b mirror to their mean gave 2.7 %.
+
+The p1 track above the trim switches ran 10 um beside the end of tia0's array track and
+crossed the spines of tia0 and tia1. tia0 was the first track under the Cs1 row (1.5 fF
+to each of bsp and bsn), and tia1 the first under the upper trim row, whose toa plates
+added 1.5 fF of trim to it. Each attempt below was run with ``make layout``, ``signoff
+extract signoff/integrator1.toml integrator1`` and ``signoff sim signoff/jarrah_loop.toml
+trim_steps --corner tt``.
+
+=========================================  ====================================  ============  ===========
+Change                                     Steps of bits 0 to 4 (mV)             Weight error  Offset (mV)
+=========================================  ====================================  ============  ===========
+vss first, p1 first above the switches     1.201, 2.074, 3.933, 7.837, 14.646    23.8 %        -0.08
+inner plates between two vss tracks        1.049, 2.044, 3.904, 7.810, 15.760    6.96 %        0.57
+p1 spine beside tsn                        0.985, 1.995, 3.920, 7.833, 15.828    1.23 %        -11.49
+p1 spine beside vcmi                       0.994, 2.022, 3.895, 7.830, 15.785    2.03 %        1.43
+=========================================  ====================================  ============  ===========
+
+The first put vss first in each trim channel and p1 first in the channel above the trim
+switches. The second held the inner-plate tracks of each trim channel between two vss
+tracks and started the upper trim row's inner plates 2.4 um lower. The last two moved
+the p1 spine right of the trim controls, so that its track above the trim switches
+starts past the inner-plate spines and its spine crosses every inner-plate track below
+the switches once.
+
+In the first, the inner-plate tracks lay 3.2 um from toa with no track between them
+(11.2 fF from tib4 to toa). In the third the p1 spine ran about 100 um beside the tsn
+spine and had no such neighbour on the P side, which gave the offset of -11.5 mV. The
+last is kept, and trim_weights is met. p1 now has 0.096 fF
+to every inner plate, and the cell is 488.0 by 312.7 um. What is left does not come from
+the inner plates' wiring: with all their capacitance to other nets taken out of the
+extraction the steps are 0.945, 1.882, 3.749, 7.438 and 14.770 mV (2.3 %), about
+0.92 mV a unit plus 0.03 mV a bit, and that constant is not traced yet.
+
+On this drawing ``signoff run signoff/integrator1.toml`` ends in SIGNOFF PASS, with
+settling of 46.2 ns at tt, 64.8 at ss_hot, 58.3 at ss_cold and 43.9 at ff_cold. The
+modulator bench (``signoff sim signoff/jarrah_loop.toml modulator --corner tt``, 539 s
+of CPU) gives a mean error of 0.176 %FS, against 0.016 %FS before the redraw. The
+offset at code 16 grew from 0.22 to 1.43 mV over the same change, which accounts for
+about 0.13 %FS of that, and its cause is not traced yet.
+
+The bit 3 fault (``tests/faults/trim_bit3_seven_units.patch``) changed only the
+schematic, so the extraction kept eight units a bank and trim_steps gave the clean
+figures (2.03 %) in a patched copy. The patch now also draws a dummy in one bit 3 site
+a bank and the fault rebuilds the layout. In a patched copy (``make layout``, then
+``signoff sim signoff/jarrah_loop.toml trim_steps --corner tt``) LVS matches and the
+bench gives 13.3 % (bit 3 step 6.889 mV).
+
 Trim steps under mismatch
 -------------------------
 
