@@ -476,3 +476,20 @@ the merged one (the same steps within 0.01 mV), and the modulator bench at tt ga
 same mean error, 0.016 %FS, and power, 0.805 mW, in 186 CPU s; at ff_cold it took 232 s.
 A trim sample took about 14 CPU s at tt (``signoff sim ... trim --corner tt --samples 2``,
 42 s for the nominal run and two samples).
+
+Swing on the extraction
+-----------------------
+
+``tcl/coefficients.txt`` takes the OTA swing that the swing bench gave at ss_cold on the
+schematic: OTA1 0.523 V below vcm less 0.116 V of x1 common-mode dip, and 0.423 V above.
+On the extraction (``signoff sim signoff/jarrah_loop.toml swing --corner ss_cold``,
+2026-12-23, commit 9c06305) OTA1 keeps 60 dB from 0.517 V below to 0.407 V above vcm and
+OTA2 from 0.499 V below to 0.398 V above. With the dip of the extraction (57 mV at most
+over the corners and crossings) the smaller side is now the upper one, so the realised
+peaks, 0.572 V at x1 and 0.577 V at x2, are 71 % and 73 % of the extracted ranges, against
+the 70 % that the script aims at. Run on the extracted figures (``tclsh
+tcl/coefficients.tcl --below 0.4005 --above 0.3975 --out FILE``, the dip of the schematic
+still subtracted) the script gives Ci1 = 108 units in place of 106 and keeps Cs2, Ci2 and
+Cd2. This is not applied: it redraws the capacitor array and moves every figure, for about
+1 % of range. The model clips at the measured swing, so the SNDR and stable-amplitude rows
+will judge it.

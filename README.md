@@ -62,77 +62,79 @@ is a cross-coupled quad (P N over N P), and the folding sinks and the PMOS loads
 alternate P N N P along their rows. A device written with m = N is drawn as N fingers of
 its own width, so the tail (128 fingers) spans two rows and the sinks four. Each terminal
 drops onto a track in the channel next to its row, and every net that leaves its channel
-climbs onto a metal2 spine in the corridor between the two halves. The ports, sump, sumn, cmc and cmref are labelled
-on their spines.
+climbs onto a metal2 spine in the corridor between the two halves. The ports, sump, sumn,
+cmc and cmref are labelled on their spines. In each trim channel the inner-plate tracks lie
+between two vss tracks, and the p1 spine runs beside vcmi, clear of the inner plates, so
+that bank a and bank b of each bit see the same stray capacitance (Design failures, Bit 0
+step on the extraction). The cell is 488.0 by 312.7 um.
 
 `signoff/integrator1.toml` (kind analog) judges the drawing alone: DRC in Magic and
 KLayout, LVS, the capacitance-only extraction and the settling row at the four
 corners. `signoff/jarrah_loop.toml` gives integrator1 its layout, so every bench that
-holds it simulates the extraction. In the extraction the nets inside a subcell are flat
-(`xint1.xinp_top`, `xint1.xota_tail`), and the benches probe them in that form.
+holds it simulates the extraction. Magic writes each finger and each MIM unit as its own
+device (607 transistors and 433 MIM units), which doubled the run time of the whole
+circuit, so `make extracted` merges the parallel fingers and units of Magic's netlist
+into 130 transistor and 25 MIM lines with m, mult and mf set to their counts
+(`layout/merge_fingers.tcl`, with tests in `tests/merge.test`), and
+`signoff/jarrah_loop.toml` signs off on that netlist by its `extracted` key; signoff
+checks that it matches the schematic. In the extraction the nets inside a subcell are
+flat (`xint1.xinp_top`, `xint1.xota_tail`), and the benches probe them in that form.
 
 ## Results
 
-The table below is the first cut's, kept for reference: every figure comes from one run of
-`signoff run signoff/jarrah_loop.toml` on 2026-12-23 (verdict SIGNOFF OPEN) before the
-third review's repairs, and every figure is on the schematic, with estimated
-wire loads and no layout yet. Rows marked X are to be judged on the extracted first
-integrator once it is drawn. The noise figure is an estimate from kT/C and a held-phase
-`.noise` run, because ngspice has no periodic noise analysis.
+Every figure in this table comes from one CI run of `.ci/run` on a clean clone of commit
+9c06305 on 2026-12-23 (`signoff run signoff/jarrah_loop.toml`, verdict SIGNOFF OPEN, every
+failure listed in `signoff/pending`). Rows marked X are judged on the extracted first
+integrator, and the benches that hold integrator1 (every row but cm_loop's) simulate its
+extraction; signoff's own table labels every row of this configuration "on the
+schematic", and the netlist of each run (`cells.spice`) shows "integrator1, extracted by
+the project". The noise figure is an estimate from kT/C and a held-phase `.noise` run,
+because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_tt (T), the same figure at tt alone | at most 1 %FS | 0.128 | | | | met |
-| mean_error (T), weighted mean error at 0.3 V, code 16 | at most 1 %FS | 0.128 | 0.128 | 0.080 | 0.080 | met |
-| power (T) | at most 1.9 mW | 0.796 | | | | met |
-| startup (T), ramp to output common modes within 20 mV | at most 5 us | 2.73 | 3.12 | 2.83 | 2.44 | met |
-| ota1_gain (X) | at least 60 dB | 66.9 | 66.0 | 66.3 | 67.0 | met on the schematic |
-| ota1_phase_margin (X), lower of the two phases | at least 60 deg | 73.5 | 78.1 | 72.6 | 66.7 | met on the schematic |
-| ota2_phase_margin (T), lower of the two phases | at least 60 deg | 72.0 | 75.0 | 72.0 | 66.2 | met |
-| ota1_cm_phase_margin (T) | at least 45 deg | 94.5 | 96.9 | 106.5 | 93.4 | met |
-| ota2_cm_phase_margin (T) | at least 45 deg | 85.0 | 86.3 | 88.5 | 83.5 | met |
-| settling (X), 0.05 % after a full-scale step | at most 80 ns | 38.8 | 61.3 | 53.9 | 36.4 | met on the schematic |
-| noise (X), in-band input noise estimate | at most 25 uV | 111.3 | 121.3 | 98.2 | 100.0 | missed |
-| trim_path_code0 (T), cal = 1, code 0 | -2.6 to -0.8 %FS | -1.68 | | | | met |
-| trim_path_code31 (T), cal = 1, code 31 | 0.8 to 2.6 %FS | 1.68 | | | | met |
+| function_tt (T), the same figure at tt alone | at most 1 %FS | 0.176 | | | | met |
+| mean_error (T), weighted mean error at 0.3 V, code 16 | at most 1 %FS | 0.176 | 0.176 | 0.128 | 0.128 | met |
+| power (T) | at most 1.9 mW | 0.805 | | | | met |
+| startup (T), ramp to output common modes within 20 mV | at most 5 us | 2.73 | 3.12 | 2.83 | 2.54 | met |
+| ota1_gain (X) | at least 60 dB | 68.3 | 67.5 | 68.0 | 68.5 | met |
+| ota1_phase_margin (X), lower of the two phases | at least 60 deg | 75.6 | 78.0 | 75.1 | 71.9 | met |
+| ota2_phase_margin (T), lower of the two phases | at least 60 deg | 71.6 | 74.7 | 71.7 | 65.6 | met |
+| ota1_cm_phase_margin (T) | at least 45 deg | 92.7 | 92.8 | 95.1 | 92.3 | met |
+| ota2_cm_phase_margin (T) | at least 45 deg | 86.1 | 87.3 | 89.5 | 84.7 | met |
+| settling (X), 0.05 % after a full-scale step | at most 80 ns | 46.2 | 64.8 | 58.4 | 43.9 | met |
+| noise (X), in-band input noise estimate | at most 25 uV | 15.8 | 17.3 | 14.1 | 14.0 | met |
+| trim_path_code0 (T), cal = 1, code 0 | -2.6 to -0.8 %FS | -1.59 | | | | met |
+| trim_path_code31 (T), cal = 1, code 31 | 0.8 to 2.6 %FS | 1.73 | | | | met |
+| trim_weights (T), project row, nominal | at most 5 % | 2.03 | | | | met |
+| cal_short (T), project row, nominal | at most 0.1 mV | | | 0.044 | | met |
+| offset_before_trim, 40 samples a corner, reported | no limit | | | | | see below |
 
-### Extracted first integrator
+The same run caught both circuit faults of `signoff/jarrah_loop.toml`: the trim bank
+drawn with seven bit 3 units a bank (trim_weights 13.3 %) and the bank b select of bit 3
+taken from trim2 (146 %). `signoff run signoff/integrator1.toml` in that run ended in
+SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, settling 43.9 to 64.8 ns, and
+the Cs1 plate swap caught by lvs. The whole CI took 1650 s on 8 cores, with two other
+jobs on the machine for part of it.
 
-Since integrator1 was drawn, every bench that holds it simulates its capacitance-only
-extraction (7.18 pF of wiring in all, `integrator1.wiring_fF`). The schematics have lost
-their wire-load estimates. The cm_loop bench holds ota1 and cmfb on their own, so it
-still runs on schematics. `signoff run signoff/integrator1.toml` ends in SIGNOFF PASS:
-DRC is clean in Magic and KLayout, LVS matches (Magic extracts 1040 devices, 433 MIM
-units with the dummies and 607 transistor fingers), the cell is 488.0 by 310.3 um
-(0.151 mm2), and the Cs1 plate swap in `tests/faults/` is caught by lvs.
+The mean error rose from 0.016 %FS to 0.176 %FS at tt when the trim inner plates were
+shielded: the nominal offset at code 16 moved from 0.22 mV to 1.43 mV (trim_steps), which
+is not traced. The weighted mean holds that offset, and the search removes it.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| settling (X) | at most 80 ns | 46.1 | 64.8 | 58.3 | 43.8 |
+The sampled common mode of x1 dips 37 to 57 mV for about 15 ns after phase 2 begins on the
+extraction (71 to 115 mV on the schematic with its wire estimates); its cause is not
+found. The swing bench (`signoff sim signoff/jarrah_loop.toml swing --corner ss_cold`,
+2026-12-23, on the extraction at commit 9c06305) gives the range over which each OTA with
+its load keeps 60 dB of incremental gain: OTA1 0.517 V below and 0.407 V above vcm, OTA2
+0.499 V below and 0.398 V above. `tcl/coefficients.txt` was generated on the schematic's
+figures (0.407 V below, after 0.116 V of dip, and 0.423 V above), so the realised peaks,
+0.572 V at x1 and 0.577 V at x2, are 71 % and 73 % of the extracted ranges rather than the
+70 % aimed at (Design failures, Swing on the extraction).
 
-These come from the last `signoff run signoff/integrator1.toml` of 2026-12-23. The
-figures below come from single `signoff sim signoff/jarrah_loop.toml BENCH --corner C`
-runs on the extraction, some of them on the drawing before the last trim-bank change
-(marked earlier drawing). No whole `signoff run signoff/jarrah_loop.toml` was made on the
-final drawing in this session, so the CI log holds the figures of record.
-
-| Bench | Figures |
-|---|---|
-| ota1_loop, tt, earlier drawing | gain 68.3 dB, phase margin 75.6 deg, Ci found 5.67 pF |
-| noise, tt, earlier drawing | 15.8 uV in band (summing-node white 9.3 uV, flicker 4.8 uV, kT/C of Cs1 11.4 uV, trim 3.3 uV), an estimate |
-| modulator, tt | mean error 0.016 %FS, power 0.805 mW, start-up 2.73 us, 375 s of CPU |
-| modulator, ss_hot | mean error 0.0321 %FS, power 0.761 mW, start-up 3.12 us |
-| modulator, ff_cold | mean error 0.016 %FS, power 0.848 mW, start-up 2.44 us |
-| modulator, ss_cold, earlier drawing | mean error 0.609 %FS, start-up 2.83 us |
-| trim_path, tt, earlier drawing | -1.683 %FS at code 0, 1.635 %FS at code 31 |
-| trim_steps, tt | steps 1.160, 2.629, 3.992, 7.862, 15.796 mV, weight error 15.3 %, missed (5 %) |
-
-The trim bank's inner plates carry 35 to 43 fF of wiring to fixed nets against a 2.8 fF
-unit, which moves the small bits, and `trim_weights` is open in `signoff/pending` with its
-attempts. The whole-circuit run takes more than 5 CPU minutes on the extraction, likely
-because Magic extracts every finger as its own device, and it is listed under runtime.
-The noise row, on the schematic, was 16.4 to 20.3 uV over the four corners after the
-noise referral was mended and OTA1 resized (`doc/failures.rst`, Noise referral).
+Earlier figures (the first cut on the schematic, the first drawings) are in
+`doc/failures.rst` with the runs that made them; the crossing runs are in
+`doc/crossings.rst` (`make crossings`, every row met at the four crossings on the
+extraction).
 
 ### Trim bench
 
@@ -141,32 +143,29 @@ swdrive at cal = 1, with a bench decision of alternating +1 and -1 fed to swdriv
 qb, so the DAC charge cancels over each pair of cycles and x1 drifts by the offset alone.
 It starts from an operating point in phase 2 and runs codes 16, 17, 18, 20, 24 and 0 as
 segments of one 14-cycle transient. The offset of a code is the mean drift of x1 a cycle
-divided by a1, and a1 is measured on the same path from the DAC step (0.2082 against
-20/96 = 0.2083 from `tcl/coefficients.txt`). offset_before_mv is the offset at code 16,
-so it holds that code's +0.5 step. The figures below come from `signoff sim
-signoff/jarrah_loop.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 2` (40 samples a corner)
-and the nominal rows from the clean spec run of `signoff run signoff/jarrah_loop.toml
---only faults`, both on 2026-12-23.
+divided by a1, and a1 is measured on the same path from the DAC step (0.1884 against
+20/106 = 0.1887 from `tcl/coefficients.txt`). offset_before_mv is the offset at code 16,
+so it holds that code's +0.5 step. The figures below come from the 160 trim runs of the
+CI run above (40 samples a corner, on the extraction):
 
-| Corner | offset_before_mv mean | sigma | worst magnitude | bit 0 step, nominal (40 samples) | bit 4 step, nominal |
-|---|---|---|---|---|---|
-| tt | 0.88 | 1.67 | 4.93 | 0.990 (0.77 to 1.28) | 15.89 |
-| ss_hot | 0.98 | 1.71 | 5.08 | 1.093 (0.96 to 1.23) | 17.83 |
-| ss_cold | 0.97 | 1.72 | 5.12 | 1.141 (1.00 to 1.25) | 17.89 |
-| ff_cold | 0.82 | 1.63 | 4.89 | 0.893 (0.56 to 1.23) | 14.00 |
+| Corner | offset_before_mv mean | sigma | least | greatest | bit 0 step over the samples | CPU s a sample, mean (greatest) |
+|---|---|---|---|---|---|---|
+| tt | 1.35 | 1.42 | -1.16 | 5.43 | 0.84 to 1.21 | 16.1 (24.4) |
+| ss_hot | 1.24 | 1.39 | -1.21 | 5.29 | 0.98 to 1.25 | 15.6 (19.7) |
+| ss_cold | 1.25 | 1.41 | -1.26 | 5.32 | 0.98 to 1.29 | 15.5 (22.5) |
+| ff_cold | 1.50 | 1.46 | -1.05 | 5.73 | 0.66 to 1.07 | 24.3 (29.6) |
 
-Every sample lies well inside the +/-15.5 mV trim range. The input pair alone gives
-10.9 mV um / sqrt(48 um2) = 1.57 mV by Pelgrom's rule, and the loads and switches add the
-rest. The bit steps spread by about 0.1 mV a bit under mismatch (Design failures, Trim
-steps under mismatch). The project rows trim_weights (0.288 % at tt against 5 %, from the
-nominal `trim_steps` bench) and cal_short (0.0092 mV at ss_cold against 0.1 mV) are met.
-One trim sample takes 12.8 CPU s at tt (11.3 to 15.2) and 18.6 at ff_cold (15.8 to 22.4),
-two runs at a time.
+Every sample lies well inside the +/-15.5 mV trim range. The mean holds code 16's half
+step and the nominal 1.43 mV. The input pair alone gives 10.9 mV um / sqrt(192 um2) =
+0.79 mV by Pelgrom's rule; the sinks, loads, switches and the charge injection on the
+summing nodes add the rest, and the spread fell from 1.63 to 1.72 mV with the 48 um2 pair
+to 1.39 to 1.46 mV with the 192 um2 one. The CPU times were taken with eight runs at a
+time; the bench takes 12.7 s at least at tt.
 
 The offset after trim, SNDR, stable amplitude, agreement, start-up logic and flow rows
 have no bench yet. `signoff/pending` lists them and every part still to build.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
-sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
+sample rate.
 
 ## Tools
 
@@ -181,6 +180,9 @@ signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pendin
 | `make` | the modulator bench at tt, with its figures |
 | `make test` | the Tcl tests, the DC-path stop test, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws integrator1 into `build/layout/` |
+| `make extracted` | extracts integrator1 (`signoff extract`) and merges its parallel fingers into `build/merged/` |
+| `make crossings` | each block's shortest bench at the four crossing corners, outside CI (`doc/crossings.rst`) |
+| `make ktc` | the noise integration's known answer, kT/C of an RC |
 | `make png` | redraws `doc/integrator1_layout.png` from the layout |
 | `make switches` | the switch on-resistance bench at every corner |
 | `make coefficients` | regenerates `tcl/coefficients.txt` |
