@@ -475,7 +475,10 @@ trim_steps --corner tt`` gave a weight error of 15.31 % on Magic's netlist and 1
 the merged one (the same steps within 0.01 mV), and the modulator bench at tt gave the
 same mean error, 0.016 %FS, and power, 0.805 mW, in 186 CPU s; at ff_cold it took 232 s.
 A trim sample took about 14 CPU s at tt (``signoff sim ... trim --corner tt --samples 2``,
-42 s for the nominal run and two samples).
+42 s for the nominal run and two samples). On the final drawing the settle bench at
+ss_hot took 405 CPU s on Magic's netlist (``signoff sim signoff/integrator1.toml settle``)
+and 126 s on the merged one (``signoff sim signoff/jarrah_loop.toml settle``), with the
+same 64.76 ns, so ``signoff/integrator1.toml`` now signs off on the merged netlist too.
 
 Swing on the extraction
 -----------------------
