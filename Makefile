@@ -38,7 +38,7 @@ layout:
 # the netlist that every bench of signoff/jarrah_loop.toml simulates
 extracted: layout
 	@mkdir -p build/merged
-	$(SIGNOFF) extract signoff/integrator1.toml integrator1
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1 -D merged=
 	tclsh layout/merge_fingers.tcl build/extracted/integrator1.spice build/merged/integrator1.spice
 
 png: layout
