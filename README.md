@@ -115,7 +115,10 @@ drawn with seven bit 3 units a bank (trim_weights 13.3 %) and the bank b select 
 taken from trim2 (146 %). `signoff run signoff/integrator1.toml` in that run ended in
 SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched, settling 43.9 to 64.8 ns, and
 the Cs1 plate swap caught by lvs. The whole CI took 1650 s on 8 cores, with two other
-jobs on the machine for part of it.
+jobs on the machine for part of it. A second CI run on a clean clone of 712a291, where
+`signoff/integrator1.toml` also simulates the merged netlist, gave the same figures
+(`values.csv` of both runs compared line by line) in 1107 s, with other jobs on the
+machine for part of it.
 
 The mean error rose from 0.016 %FS to 0.176 %FS at tt when the trim inner plates were
 shielded: the nominal offset at code 16 moved from 0.22 mV to 1.43 mV (trim_steps), which
