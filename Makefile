@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches crossings pending summary
+.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches logic flow crossings pending summary
 
 all: extracted
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
@@ -61,6 +61,12 @@ switches: extracted
 	@set -e; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim signoff/jarrah_loop.toml switches --corner $$corner; \
 	done
+
+logic:
+	$(SIGNOFF) sim signoff/jarrah_loop.toml logic --corner tt
+
+flow:
+	$(SIGNOFF) sim signoff/jarrah_loop.toml flow --corner tt
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high

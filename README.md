@@ -163,15 +163,74 @@ nominal `trim_steps` bench) and cal_short (0.0092 mV at ss_cold against 0.1 mV) 
 One trim sample takes 12.8 CPU s at tt (11.3 to 15.2) and 18.6 at ff_cold (15.8 to 22.4),
 two runs at a time.
 
-The offset after trim, SNDR, stable amplitude, agreement, start-up logic and flow rows
-have no bench yet. `signoff/pending` lists them and every part still to build.
+The offset after trim, SNDR, stable amplitude and agreement rows have no bench yet.
+`signoff/pending` lists them and every part still to build.
+
+### Start-up logic
+
+`rtl/startup_cal.sv` sets the trim at power-up. After reset it asserts cal at code 16 and
+waits 64 cycles for the loop to settle. It then sets each bit from 4 down to 0, waits 32
+cycles, and sums 1024 cycles of dout with triangular weights (1, 2 .. 512, 512 .. 1,
++w for a one and -w for a zero) in a 20-bit signed accumulator. A positive sum means the
+trimmed offset is above zero, so the bit is cleared. The search therefore ends at the
+highest code whose offset is not positive, and leaves a residual of up to one step below
+zero. Reset is asserted asynchronously and released through two flops, and every flop
+runs on the falling clk edge, where dout has been still for at least 75 ns. done rises
+5,346 falling edges after rst_n is released (2 for the synchroniser, then 64 + 5 x 1056).
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | 5.12 MHz sample clock |
+| rst_n | in | active-low reset, asynchronous assertion |
+| dout | in | the modulator's bitstream |
+| trim[4:0] | out | trim code, 16 during reset and settling |
+| cal | out | 1 from reset until the search ends |
+| done | out | 1 once the code is final |
+
+The logic bench (`benches/logic_tb.sv`, run by `benches/logic.tcl`) runs startup_cal
+around `rtl/jarrah_loop_model.sv` in Icarus with vin = 0.3 V, so the search only works
+while cal holds the input at vcm. It takes 62 cases: v16 from -20.15 to +20.15 mV every
+1.3 mV with 1 mV trim steps (beyond the trim range at both ends), offsets 0.02 to 0.3 mV from a decision
+threshold, three sets of unequal steps (the measured ones, cap low and a short bit 4), the
+design review's T8 case (v16 = +0.67 mV, 1.14 mV steps, code 15) with its mirrors
+(-0.47 mV, code 16, and -1.61 mV, code 17), a dout 20 ns after the edge, and a reset
+during the bit 2 count. The best code is the one that exact sign decisions give. A case
+fails when its code is more than one code from the best, when a T8 case misses it, or when
+the sequence breaks (cal, done or trim out of step on any cycle, including the 256 cycles
+after done). The reset test counts every output bit that is x or z from the moment reset is
+asserted, mid-cycle, until the end of each case.
+
+`flow/flow.sh` takes startup_cal through the stock OpenROAD flow for sky130hd in the
+bench's own folder, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners, a 5 % derate on cells and nets, and the 195.3 ns clock
+(`flow/startup_cal.sdc`). It reads the routing violations from detailed routing and the
+worst slack at each corner from the routed design with its extracted parasitics.
+
+| Bench | Figure | Value |
+|---|---|---|
+| logic | failures | 0 |
+| logic | unknown_outputs | 0 |
+| flow | route_violations | 0 |
+| flow | setup_slack_slow_ns | 20.69 |
+| flow | hold_slack_slow_ns | 0.378 |
+| flow | setup_slack_fast_ns | 20.24 |
+| flow | hold_slack_fast_ns | 0.175 |
+
+The setup slack is set by the 20 ns bound on rst_n into the synchroniser. The flow takes
+185 CPU s (user and system) and the logic bench 9 to 17 CPU s. `rtl/jarrah_loop_model.sv`
+is not in this tree yet, so the logic bench fails here until it lands. Its figures above
+were taken with two versions of the model kept outside the tree, a small stand-in and the
+model under development, and both gave the same figures.
+`tests/faults/logic_window_one_short.patch` shortens the count window to 1023 cycles,
+and the logic bench then reports 62 failures.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate; the rounded capacitor ratios give 2.04 (`tcl/coefficients.txt`).
 
 ## Tools
 
 The project needs ngspice, Magic, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU
-make, patch and rsync, and the sign-off command `signoff`, which comes installed on the
+make, patch and rsync, Icarus Verilog for `rtl/`, the OpenROAD flow scripts under `$FLOW_HOME`
+with Yosys and OpenROAD, and the sign-off command `signoff`, which comes installed on the
 project's machines. `signoff` runs every bench at the corners of the locked limits file
 and judges each figure against its row. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
@@ -183,6 +242,8 @@ signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pendin
 | `make layout` | draws integrator1 into `build/layout/` |
 | `make png` | redraws `doc/integrator1_layout.png` from the layout |
 | `make switches` | the switch on-resistance bench at every corner |
+| `make logic` | the start-up logic bench and reset test in Icarus |
+| `make flow` | startup_cal through the stock OpenROAD flow, with its slack |
 | `make coefficients` | regenerates `tcl/coefficients.txt` |
 
 `.ci/run` installs what the tests use and calls `make test`.
