@@ -1,13 +1,10 @@
 // Start-up offset calibration for jarrah-loop.
 //
-// After reset the modulator input is shorted (cal) at trim code 16 and the loop is left
-// 64 cycles to settle. Each bit from 4 down to 0 is then set, given 32 cycles, and judged
-// by the sign of a 1024-cycle triangular-weighted count of dout: a positive count means the
-// trimmed input is above zero, so the bit is cleared. cal is then released and done held.
-//
-// Reset is asserted asynchronously and released through two flops on the falling edge.
-// Every flop runs on the falling clk edge, where dout has long been still, so trim and cal
-// change at the start of phase 2 and are settled before the next sample.
+// After reset the input is shorted (cal) at code 16 for 64 cycles, then each bit from 4 down
+// to 0 is set, given 32 cycles, and cleared when a 1024-cycle triangular-weighted count of
+// dout is positive. cal is then released and done held. Reset is asserted asynchronously
+// and released through two flops, and every flop runs on the falling clk edge, where dout has
+// long been still, so trim and cal change at the start of phase 2.
 module startup_cal (
     input  logic       clk,
     input  logic       rst_n,
