@@ -17,17 +17,18 @@ proc uniform {} {
     expr {$lcg / 2147483648.0}
 }
 
-# In-band white noise made of equal tones at random phases, one on each bin from 8 to
-# 250 clear of the sine's main lobe and its harmonics, so that the noise power in the
-# band is known exactly: each tone carries noise_v^2 / 2. The tones are summed by an
-# inverse transform.
+# In-band white noise made of equal tones at random phases, on every seventh bin from
+# 8 to 250 clear of the sine and its harmonics, so that the noise power in the band is
+# known exactly: each tone carries noise_v^2 / 2. Tones closer than 7 bins would share
+# window lobes, and their cross terms would move the figure by a few tenths of a dB.
+# The tones are summed by an inverse transform.
 proc noise_record {noise_v} {
     global pi count lcg
     set lcg 12345
     set real [lrepeat $count 0.0]
     set imaginary [lrepeat $count 0.0]
     set tones 0
-    for {set k 8} {$k <= 250} {incr k} {
+    for {set k 8} {$k <= 250} {incr k 7} {
         if {abs($k - 53) <= 6 || abs($k - 106) <= 6 || abs($k - 159) <= 6} continue
         set phase [expr {2.0 * $pi * [uniform]}]
         lset real $k [expr {0.5 * $noise_v * cos($phase)}]
