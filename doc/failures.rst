@@ -476,3 +476,25 @@ the merged one (the same steps within 0.01 mV), and the modulator bench at tt ga
 same mean error, 0.016 %FS, and power, 0.805 mW, in 186 CPU s; at ff_cold it took 232 s.
 A trim sample took about 14 CPU s at tt (``signoff sim ... trim --corner tt --samples 2``,
 42 s for the nominal run and two samples).
+
+Model bench operating point at ss_cold
+--------------------------------------
+
+The first model bench held both integrators from an operating point with the 1 GH paths
+of the trim bench on the summing nodes and cmc alone. At ss_cold (``signoff sim
+signoff/jarrah_loop.toml model --corner ss_cold``) gmin and source stepping both failed
+and ngspice fell back to a transient operating point, which the bench rejects. Leaving
+out the comparator and the second swdrive did not help. The boost capacitors of
+integrator2's six bootstrapped switches float at DC. With a vdd source through 1 GH
+across each of them, as in the held-phase benches, true gmin stepping completes at
+ss_cold, so ``benches/model_circuit.inc`` now carries those paths.
+
+Unresolved cubic term in the first integrator
+---------------------------------------------
+
+The first cut of the model bench fitted a cubic term of the input charge over 23 cycles
+and applied it as fitted. At tt it came out as 1.1e-4 with a standard error of 0.6e-4,
+under two standard errors, and the model then gave 80.8 dB at -6 dBFS and 80.0 dB at
+-4 dBFS, against 82.0 and 83.6 dB without it. The term was the fit's own noise turned
+into distortion. The bench now applies the term only when it is at least three standard
+errors from zero and prints the fitted value either way.
