@@ -237,3 +237,24 @@ its cover:
        samples a corner, two runs at a time). On Magic's extraction a sample at tt took
        about 59 CPU s; on the merged netlist about 14 s (``signoff sim ... trim
        --corner tt --samples 2``).
+   * - T8
+     - The trim bench's V16 already holds code 16's half step. A model that adds
+       (k - 15.5) steps to V16 counts it twice: with V16 = +0.67 mV and 1.14 mV
+       steps its search ends at code 14, -1.61 mV on transistors, instead of code 15.
+     - serious
+     - The model's trim is r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b
+       (``rtl/jarrah_loop_model.sv``), and offset_before_mv is V16, labelled so.
+     - Cases of the logic bench (``benches/logic_tb.sv``): V16 = +0.67 mV with 1.14 mV
+       steps must end at code 15 exactly, and its mirrors at -0.47 mV (code 16) and
+       -1.61 mV (code 17); ``tests/model.test`` checks r(15) = -0.47 mV on the model.
+       ``signoff sim signoff/jarrah_loop.toml logic --corner tt``: failures = 0.
+   * - T9
+     - A sign quantizer leaves the x2 scale free, so ntf_peak_gain from the scaled
+       coefficients with unit quantizer gain gives about 2.77 for an exact circuit.
+     - minor
+     - The NTF takes the quantizer gain that the design's x2 scale fixes, 1/x2_scale
+       (``tcl/spectrum.tcl``).
+     - ``tests/spectrum.test``: the first cut's counts (a1 = 20/96,
+       ``tests/cases/coefficients_first_cut.txt``) give 2.04 within 0.01, the present
+       counts give the coefficient file's own 1.99, and a 5 % change of a2 moves the
+       result both ways.
