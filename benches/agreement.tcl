@@ -1,0 +1,109 @@
+# Agreement bench: the whole circuit as the modulator bench runs it, and the model from
+# the transistor states at cycle 32 with the same input and code
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl bench.tcl]
+
+bench::start agreement
+set dir $bench::dir
+set vdd $bench::vdd
+set tclk $bench::tclk
+set first 32
+set count 128
+
+if {[catch {coefficients::read_coefficients [file join $root tcl coefficients.txt]} design]} {
+    bench::fail $design
+}
+
+# input and code as the modulator deck sets them
+set deck [bench::read_text [file join $root benches modulator.sp]]
+foreach name {vdiff cal bit4 bit3 bit2 bit1 bit0} {
+    if {![regexp -line "^\\.param $name = (\\S+)\\s*$" $deck -> value] || ![string is double -strict $value]} {
+        bench::fail "benches/modulator.sp sets no .param $name"
+    }
+    set deck_param($name) $value
+}
+if {$deck_param(cal) != 0} {
+    bench::fail "benches/modulator.sp runs with cal = $deck_param(cal), and the model bench takes its input with cal = 0"
+}
+set code 0
+foreach bit {4 3 2 1 0} {
+    set code [expr {2 * $code + ($deck_param(bit$bit) != 0)}]
+}
+
+# whole circuit, with the modulator bench's own deck and post script
+bench::project_deck modulator benches/modulator.sp
+set env(SIGNOFF_DIR) [file join $dir modulator]
+if {[catch {exec tclsh [file join $root benches modulator_post.tcl]} post]} {
+    bench::fail "the modulator post script failed: $post"
+}
+set env(SIGNOFF_DIR) $dir
+
+# Starting states, read in phase 1 of cycle 32, after the step that the decision of
+# that cycle sees and before the next one
+if {[catch {
+    set columns [measure::read_columns [file join $dir modulator modulator.dat]]
+    set times [dict get $columns time]
+    set t [expr {($first + 1) * $tclk - $trim::x1_lead}]
+    foreach state {x1 x2} {
+        set start($state) [expr {[measure::sample $times [dict get $columns v(xdut.${state}p)] $t]
+            - [measure::sample $times [dict get $columns v(xdut.${state}n)] $t]}]
+    }
+    set bits_transistors [measure::bitstream $columns $vdd $tclk $first $count]
+} message]} {
+    bench::fail $message
+}
+
+# the post script prints the mean to six places, and the same stream gives it here
+# unrounded
+set mean_transistors [measure::weighted_mean $bits_transistors]
+if {abs($mean_transistors - [bench::figure $post mean]) > 1e-6} {
+    bench::fail "the stream read here gives $mean_transistors, the post script [bench::figure $post mean]"
+}
+
+# parameters of this corner
+set loop [bench::loop_parameters $design]
+set parameters [dict get $loop parameters]
+
+# The model runs without noise, because the transistor transient has none, and any
+# noise sample would move the model's mean and not the transistors'.
+set settings [dict merge [bench::settings $parameters] [dict create \
+    noise_rms 0 seed 1 \
+    step0 1e-3 step1 2e-3 step2 4e-3 step3 8e-3 step4 16e-3 \
+    clip1_v [dict get $design range_v] clip2_v [dict get $design range_v] \
+    x1 [format %.8g $start(x1)] x2 [format %.8g $start(x2)] \
+    amplitude 0 dc $deck_param(vdiff) code $code settle 0 samples $count]]
+if {[catch {
+    model::compile $dir
+    set bits_model [spectrum::read_record [model::run $dir $settings model.txt]]
+    if {[llength $bits_model] != $count} {
+        error "the model wrote [llength $bits_model] decisions, not $count"
+    }
+    set mean_model [measure::weighted_mean $bits_model]
+} message]} {
+    bench::fail $message
+}
+
+# where the two streams part
+set differing 0
+set parting {}
+for {set n 0} {$n < $count} {incr n} {
+    if {[lindex $bits_transistors $n] != [lindex $bits_model $n]} {
+        incr differing
+        if {$parting eq {}} {set parting [expr {$first + $n}]}
+    }
+}
+
+dict for {name entry} $parameters {
+    lassign $entry value source
+    puts [format "note: %-15s %-12.6g %s" $name $value $source]
+}
+puts [format "note: input %.4g V, code %d, cal 0; the model starts at cycle %d and runs %d cycles without noise" \
+    $deck_param(vdiff) $code $first $count]
+puts [format "note: %d of %d decisions differ%s" $differing $count \
+    [expr {$parting eq {} ? "" : ", the first at cycle $parting"}]]
+bench::cpu_notes
+puts [format "mean_transistors = %.6f" $mean_transistors]
+puts [format "mean_model = %.6f" $mean_model]
+puts [format "x1_start_v = %.5f" $start(x1)]
+puts [format "x2_start_v = %.5f" $start(x2)]
+puts [format "agreement_pct = %.4f" [expr {100.0 * abs($mean_transistors - $mean_model)}]]
