@@ -518,3 +518,21 @@ under two standard errors, and the model then gave 80.8 dB at -6 dBFS and 80.0 d
 -4 dBFS, against 82.0 and 83.6 dB without it. The term was the fit's own noise turned
 into distortion. The bench now applies the term only when it is at least three standard
 errors from zero and prints the fitted value either way.
+
+Agreement bench run time at ff_cold
+-----------------------------------
+
+The agreement bench runs the modulator deck as it stands, both OTA loop benches and the
+integrators transient of the model bench, then the model. At tt (``signoff sim
+signoff/jarrah_loop.toml agreement --corner tt``) it took 276 CPU s, of which the whole
+circuit took 198 s and the integrators 60 s. At ff_cold the same command took 441 CPU s
+(whole circuit 317 s, integrators 105 s, the OTA loops 11 s), with the machine loaded to
+about 8 to 10 runs on 8 cores. That is over the 5 CPU minutes a corner that the bench
+must keep. The whole circuit alone was 267 s at ff_cold on a quieter machine.
+
+We tried a 4 ns step limit on the integrators transient, as the modulator deck has
+(``tran 2n ... 0 4n``, run by hand on copies of the bench's decks). It took 52 s in place
+of 60 s at tt and 85 s in place of 105 s at ff_cold, and moved the tt fit by at most
+5 uV in v16 and 2e-5 in c1. The bench would still need about 410 s at ff_cold, so the
+step limit is not applied, because it also changes the model bench, which shares the
+transient. The run time at ff_cold is open.
