@@ -79,6 +79,10 @@ if {[catch {
         error "the model wrote [llength $bits_model] decisions, not $count"
     }
     set mean_model [measure::weighted_mean $bits_model]
+
+    # the same model from reset, for the size of the state term alone
+    set from_reset [dict merge $settings {x1 0 x2 0}]
+    set mean_reset [measure::weighted_mean [spectrum::read_record [model::run $dir $from_reset reset.txt]]]
 } message]} {
     bench::fail $message
 }
@@ -101,6 +105,9 @@ puts [format "note: input %.4g V, code %d, cal 0; the model starts at cycle %d a
     $deck_param(vdiff) $code $first $count]
 puts [format "note: %d of %d decisions differ%s" $differing $count \
     [expr {$parting eq {} ? "" : ", the first at cycle $parting"}]]
+puts [format "note: the model from reset gives %.6f, %.4f %%FS from the transistors" \
+    $mean_reset [expr {100.0 * abs($mean_transistors - $mean_reset)}]]
+puts "note: one decision moves the weighted mean by at least 2/4160, 0.048 %FS"
 bench::cpu_notes
 puts [format "mean_transistors = %.6f" $mean_transistors]
 puts [format "mean_model = %.6f" $mean_model]
