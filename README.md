@@ -165,8 +165,8 @@ summing nodes add the rest, and the spread fell from 1.63 to 1.72 mV with the 48
 to 1.39 to 1.46 mV with the 192 um2 one. The CPU times were taken with eight runs at a
 time; the bench takes 12.7 s at least at tt.
 
-The offset after trim, SNDR, stable amplitude and agreement rows have no bench yet.
-`signoff/pending` lists them and every part still to build.
+The search half of the trim bench, and with it the offset_after_trim row, is not built
+yet; `signoff/pending` lists it with every part still to build.
 
 ### Start-up logic
 
@@ -219,12 +219,46 @@ worst slack at each corner from the routed design with its extracted parasitics.
 | flow | hold_slack_fast_ns | 0.175 |
 
 The setup slack is set by the 20 ns bound on rst_n into the synchroniser. The flow takes
-185 CPU s (user and system) and the logic bench 9 to 17 CPU s. `rtl/jarrah_loop_model.sv`
-is not in this tree yet, so the logic bench fails here until it lands. Its figures above
-were taken with two versions of the model kept outside the tree, a small stand-in and the
-model under development, and both gave the same figures.
+185 CPU s (user and system) and the logic bench 9 to 17 CPU s. The CI run of b36516f on
+2026-12-23 gave the same figures with the model in the tree.
 `tests/faults/logic_window_one_short.patch` shortens the count window to 1023 cycles,
-and the logic bench then reports 62 failures.
+and the logic bench then reports 62 failures. In the CI run of b36516f all four planted
+faults of `signoff/jarrah_loop.toml` were caught: the logic window (62 failures), the two
+trim faults (146 % and 13.3 %) and Cd2 drawn with two units in place of four
+(`tests/faults/cd2_two_units.patch`, sndr 61.4 to 64.6 dB).
+
+### Model and agreement
+
+`rtl/jarrah_loop_model.sv` is a timed real-number model of the loop in Icarus: both
+integrators with their measured coefficients and the leakage of their OTAs' finite gain,
+an input-referred noise sample a cycle from a seeded generator, the offset and trim steps
+(r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b), clipping and the clock-to-dout
+delay. The `model` bench (`benches/model.tcl`, with procedures shared with the agreement
+bench in `tcl/bench.tcl`) runs ota1_loop, ota2_loop, noise and a 26-cycle transient of
+integrator1 (extracted), integrator2 and the comparator at its own corner. It fits a1,
+the DAC coefficient, c1, a2 and V16 by least squares and prints each parameter with its
+source before it runs the model. `tcl/spectrum.tcl` measures SNDR, the stable amplitude
+and the NTF peak, with tests in `tests/spectrum.test` and `tests/model.test`. The trim
+steps and clip levels are still design values, the first integrator's cubic term is
+applied only when the fit resolves it to three standard errors (it did not at tt or
+ss_cold), and the curve over x1 levels and both DAC signs of design review S2 is not
+built; these stay in `signoff/pending`. From the CI run of b36516f on 2026-12-23:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sndr (M), -6 dBFS | at least 78 dB | 82.71 | 82.57 | 82.93 | 84.19 |
+| msa (M) | at least 0.7 | 0.978 | 0.978 | 0.979 | 0.979 |
+| sndr_m4 (M, stretch), -4 dBFS | at least 81 dB | 83.57 | 83.01 | 83.96 | 83.45 |
+| ntf_peak (X, stretch) | at most 2.2 | 1.994 | 2.017 | 2.019 | 1.971 |
+
+The `agreement` bench (`benches/agreement.tcl`) runs the modulator deck as it stands and
+the model from the transistor run's x1 and x2 at cycle 32, with the same input and code,
+the model's noise off because the transistor run has none, each from its own parameter
+simulations. `signoff sim signoff/jarrah_loop.toml agreement --corner tt` gave 0.0000 %FS
+and at ff_cold 0.0481 %FS (the weight of one decision), against 0.5 %FS. It took 284 CPU s
+at tt and 441 s at ff_cold with the machine loaded, over the 5-minute budget, which is
+listed under runtime. `tests/agreement.test` holds design review R7's case.
+
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate.
 
