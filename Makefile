@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches logic flow crossings pending summary
+.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches logic flow crossings datasheet pending summary
 
 all: extracted
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
@@ -75,6 +75,19 @@ crossings: extracted
 	@mkdir -p build
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    --out build/crossings/sim | tee build/crossings.log
+
+# Datasheet plots from a recorded sign-off run, outside make test. The model curves
+# take the run's tt parameters, and each plot names the run by RUN_LABEL.
+RUN ?= build/signoff/jarrah_loop
+RUN_LABEL ?= run in $(RUN)
+build/venv/installed:
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib numpy
+	touch $@
+
+datasheet: build/venv/installed
+	tclsh datasheet/model_runs.tcl $(RUN) build/datasheet
+	build/venv/bin/python datasheet/plots.py $(RUN) build/datasheet "$(RUN_LABEL)"
 
 # one closing line for the project's own tests; the sign-off verdict is printed above it
 summary:
