@@ -1,0 +1,384 @@
+jarrah-loop datasheet
+=====================
+
+jarrah-loop is a second-order, 1-bit, fully differential switched-capacitor delta-sigma
+modulator on SKY130 1.8 V devices, for the measurement ADC of a sensor-interface chip. It
+samples at 5.12 MHz and keeps a 20 kHz band at an oversampling ratio of 128. The loop is
+a CIFB structure with two delaying integrators, and its noise transfer function has its
+poles from a second-order Butterworth high-pass prototype with an out-of-band gain of 2.
+A 5-bit trim on the first integrator nulls the input offset, and the start-up logic
+(``rtl/startup_cal.sv``) sets it at power-up by successive approximation on the
+modulator's own bitstream. The decimation filter is not part of the IP.
+
+Block diagram
+-------------
+
+::
+
+                 +----------------------------+     +----------------------------+
+    vinp, vinn ->| integrator1                |-x1->| integrator2                |-x2-+
+    (cal: vcm)   |  Cs1 1 pF, Ci1 5.3 pF,     |     |  Cs2 0.45 pF, Cd2 0.2 pF,  |    |
+                 |  5-bit trim bank, ota1,    |     |  Ci2 1.2 pF, ota2, cmfb    |    |
+                 |  cmfb, bootstrapped inputs |     |                            |    |
+                 +----------------------------+     +----------------------------+    |
+                      ^ dp, dn, trim controls              ^ dp, dn                   v
+                      |                                    |                  +------------+
+                      +------------------------------------+------------------| swdrive    |<- trim4..0, cal
+                                                                              |            |-> dout
+     clk -> clockgen -> p1, p1d, p2, p2d, ck      ck ---> comparator -q, qb-->+------------+
+     ibias -> bias -> ib_ota1, ib_ota2            refp, refn -> ladder -> vcm, vcmi, vtrp, vtrn
+
+The capacitors are 50 fF MIM units: Cs1 is 20 units, Ci1 106, Cs2 9, Cd2 4 and Ci2 24,
+so a1 = 20/106, c1 = 9/24 and a2 = 4/24 (``tcl/coefficients.txt``). The modulator is the
+subcircuit ``jarrah_loop`` in ``cells/jarrah_loop.spice``. The start-up logic is a
+separate digital block that sits between dout and the trim and cal pins.
+
+Ports
+-----
+
+.. list-table:: jarrah_loop
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+     - one supply for every block
+   * - vinp, vinn
+     - in
+     - 0.9 V common mode, +/-0.9 V differential full scale
+     - input, sampled by Cs1 (1 pF a side) in phase 1 through bootstrapped switches
+   * - refp, refn
+     - in
+     - 1.35 V and 0.45 V (0.9 V differential)
+     - DAC reference and the ladder that gives vcm, vcmi and the trim taps
+   * - clk
+     - in
+     - 0 to vdd, 5.12 MHz, 50 % duty cycle
+     - sample clock, phase 1 while high and phase 2 while low
+   * - ibias
+     - in
+     - 10 uA into the pin
+     - bias current, sunk by an NMOS diode
+   * - trim4..trim0
+     - in
+     - logic, offset binary
+     - offset trim, code k adds about (k - 15.5) mV at the input
+   * - cal
+     - in
+     - logic
+     - 1 connects both Cs1 inputs to vcm for the offset search
+   * - dout
+     - out
+     - logic
+     - 1 when x2 > 0, changes after the rising clk edge (median 6.6 ns at ff_cold to
+       14.2 ns at ss_hot in the model bench)
+
+Full scale is 0.9 V differential, so a bitstream mean of m (with dout = 1 as +1 and
+dout = 0 as -1) stands for 0.9 m volts at the input. The benches drive the input through
+1 kOhm a side, the reference through 10 Ohm and the clock with 1 ns edges through 50 Ohm.
+The ladder draws at most 20 uA from the reference. trim and cal must change only in
+phase 2 (clk low), as the start-up logic does.
+
+.. list-table:: startup_cal
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Function
+   * - clk
+     - in
+     - the modulator's 5.12 MHz clock
+   * - rst_n
+     - in
+     - active-low reset, asserted asynchronously, released through two flops
+   * - dout
+     - in
+     - the modulator's bitstream
+   * - trim[4:0]
+     - out
+     - trim code to trim4..trim0, 16 during reset and settling
+   * - cal
+     - out
+     - to cal, 1 from reset until the search ends
+   * - done
+     - out
+     - 1 once the code is final and cal has fallen
+
+Start-up
+--------
+
+Every flop of startup_cal runs on the falling clk edge, where dout has long been still,
+so trim and cal change at the start of phase 2. The sequence after rst_n is released:
+
+#. Two cycles in the reset synchroniser.
+#. cal = 1 at code 16 for 64 cycles while the loop settles.
+#. For each bit from 4 down to 0: the bit is set, 32 cycles pass, and 1024 cycles of
+   dout are summed with triangular weights (1, 2 .. 512, 512 .. 1, +w for a one and -w
+   for a zero). A positive sum means that the trimmed offset is above zero, so the bit is
+   cleared.
+#. cal falls and done rises, 5,346 falling edges after the release, or 1.044 ms at
+   5.12 MHz.
+
+The search ends at the highest code whose offset is not positive, so it leaves a
+residual of up to one step below zero. rst_n should be released once the supply and the
+clock run. The analog blocks settle within 3.12 us of the supply ramp at the worst
+corner (startup row below), well inside the 12.5 us of the settling wait. The input
+source may stay connected during the search, because cal samples vcm on Cs1 in its place.
+Once done is high, Cs1 samples the input again and the trim code stays fixed until the
+next reset.
+
+The logic bench runs startup_cal around the model in Icarus over 62 cases of offset and
+step, and the stock OpenROAD flow closes it on sky130hd cells with at least 20.2 ns of
+setup slack and 0.175 ns of hold slack (Electrical characteristics).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run of commit b36516f on 2026-12-23
+(``signoff run signoff/jarrah_loop.toml`` on a clean clone, verdict SIGNOFF OPEN, every
+failure listed in ``signoff/pending``). The worst figure is taken over the four sign-off
+corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, slow passives), ss_cold (1.71 V, -40 C,
+slow passives) and ff_cold (1.89 V, -40 C, fast passives). Rows at a single corner name it.
+The From column gives the specification's label: M for the real-number model with its
+parameters measured at the same corner, T for transistors and X for the extracted first
+integrator. Every bench that holds integrator1 (every one but cm_loop) simulates its
+extraction, so the T rows of those benches also run on the drawn integrator. The other
+blocks are simulated from their schematics. RTL rows come from startup_cal in Icarus
+and flow rows from the stock OpenROAD flow for sky130hd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 20 6 18
+
+   * - Row
+     - Limit
+     - Worst (corner)
+     - From
+     - Run
+   * - function_tt, weighted mean error at 0.3 V, code 16, tt alone
+     - at most 1 %FS
+     - 0.176 (tt)
+     - T
+     - CI b36516f, modulator
+   * - mean_error, the same at every corner
+     - at most 1 %FS
+     - 0.176 (tt, ss_hot)
+     - T
+     - CI b36516f, modulator
+   * - power, whole circuit, from the transient
+     - at most 1.9 mW at tt
+     - 0.805 (tt)
+     - T
+     - CI b36516f, modulator
+   * - startup, supply ramp to both OTA output common modes within 20 mV
+     - at most 5 us
+     - 3.12 (ss_hot)
+     - T
+     - CI b36516f, modulator
+   * - ota1_gain, first OTA DC gain with its integrator load
+     - at least 60 dB
+     - 67.5 (ss_hot)
+     - X
+     - CI b36516f, ota1_loop
+   * - ota1_phase_margin, first integrator loop
+     - at least 60 deg
+     - 71.9 (ff_cold)
+     - X
+     - CI b36516f, ota1_loop
+   * - ota2_phase_margin, second integrator loop
+     - at least 60 deg
+     - 65.6 (ff_cold)
+     - T
+     - CI b36516f, ota2_loop
+   * - ota1_cm_phase_margin, first OTA common-mode loop
+     - at least 45 deg
+     - 92.3 (ff_cold)
+     - T
+     - CI b36516f, cm_loop
+   * - ota2_cm_phase_margin, second OTA common-mode loop
+     - at least 45 deg
+     - 84.7 (ff_cold)
+     - T
+     - CI b36516f, cm_loop
+   * - settling, first integrator to 0.05 % after a full-scale step
+     - at most 80 ns
+     - 64.8 (ss_hot)
+     - X
+     - CI b36516f, settle
+   * - noise, in-band input noise, estimate from kT/C and a held-phase .noise run
+     - at most 25 uV rms
+     - 17.3 (ss_hot)
+     - X
+     - CI b36516f, noise
+   * - offset_after_trim, 40 mismatch samples a corner
+     - at most 1.5 mV
+     - not measured, the search half of the trim bench is not built
+     - M
+     - none
+   * - offset_before_trim, offset at code 16, 40 mismatch samples a corner
+     - reported
+     - -1.26 to 5.73 mV over 160 samples
+     - T
+     - CI b36516f, trim
+   * - sndr, 20 kHz band at -6 dBFS
+     - at least 78 dB
+     - 82.57 (ss_hot)
+     - M
+     - CI b36516f, model
+   * - msa, stable amplitude from a slow ramp
+     - at least 0.7 of the reference
+     - 0.978 (ss_hot)
+     - M
+     - CI b36516f, model
+   * - agreement, model against transistors on the weighted mean
+     - at most 0.5 %FS
+     - not measured, the agreement bench is not built
+     - M, T
+     - none
+   * - sndr_m4, 20 kHz band at -4 dBFS (stretch)
+     - at least 81 dB
+     - 83.01 (ss_hot)
+     - M
+     - CI b36516f, model
+   * - ntf_peak, NTF peak gain from the measured coefficients (stretch)
+     - at most 2.2
+     - 2.019 (ss_cold)
+     - X
+     - CI b36516f, model
+   * - logic_bench, start-up logic bench failures around the model
+     - 0
+     - 0
+     - RTL
+     - CI b36516f, logic
+   * - logic_reset, outputs unknown after reset
+     - 0
+     - 0
+     - RTL
+     - CI b36516f, logic
+   * - flow_route, routing violations after the stock OpenROAD flow
+     - 0
+     - 0
+     - flow
+     - CI b36516f, flow
+   * - flow_setup_slow, setup slack at the slow corner, 5 % derate
+     - at least 0 ns
+     - 20.69
+     - flow
+     - CI b36516f, flow
+   * - flow_hold_slow, hold slack at the slow corner, 5 % derate
+     - at least 0 ns
+     - 0.378
+     - flow
+     - CI b36516f, flow
+   * - flow_setup_fast, setup slack at the fast corner, 5 % derate
+     - at least 0 ns
+     - 20.24
+     - flow
+     - CI b36516f, flow
+   * - flow_hold_fast, hold slack at the fast corner, 5 % derate
+     - at least 0 ns
+     - 0.175
+     - flow
+     - CI b36516f, flow
+   * - trim_path_code0, bitstream mean with cal = 1 at code 0 (project row)
+     - -2.6 to -0.8 %FS
+     - -1.59 (tt)
+     - T
+     - CI b36516f, trim_path
+   * - trim_path_code31, bitstream mean with cal = 1 at code 31 (project row)
+     - 0.8 to 2.6 %FS
+     - 1.73 (tt)
+     - T
+     - CI b36516f, trim_path
+   * - trim_weights, worst trim bit error against its binary weight (project row)
+     - at most 5 %
+     - 2.03 (tt)
+     - T
+     - CI b36516f, trim_steps
+   * - cal_short, worst Cs1 bottom plate distance from vcm with cal = 1 (project row)
+     - at most 0.1 mV
+     - 0.044 (ss_cold)
+     - T
+     - CI b36516f, trim
+
+Two rows are not measured yet: offset_after_trim needs the search half of the trim bench
+(the start-up logic on the model with each sample's measured offset and steps, then the
+chosen code on transistors), and agreement needs its own bench. Until then there is only
+the design estimate for the offset after trim, one step plus about 0.1 mV of decision
+error. With the largest bit 0 step measured below (1.29 mV) that is 1.39 mV against the
+1.5 mV limit, and the estimate assumes binary steps.
+
+offset_before_trim is the offset at code 16, signed, so it holds that code's +0.5 step.
+Its mean is 1.24 to 1.50 mV and its sigma 1.39 to 1.46 mV per corner (Offset before trim
+below), well inside the +/-15.5 mV trim range. The trim steps were measured on every
+sample. Bit 0 gives 0.66 to 1.29 mV over the 160 samples, lowest at ff_cold. Under
+mismatch the bits are less nearly binary than the nominal trim_weights row shows: the
+worst bit of a sample departs from its binary weight times that sample's bit 0 step by
+0.9 to 19.1 % at tt and by up to 33.3 % at ff_cold, where one sample has a 0.66 mV bit 0
+and a 14.0 mV bit 4. What this does to the search is for the offset_after_trim row to show.
+
+The noise row is an estimate from kT/C and a held-phase .noise run, because ngspice has
+no periodic noise analysis. The model's SNDR holds that estimate as a seeded noise
+sample, and its first integrator has no distortion term yet (the cubic term of the input
+charge was not resolved at any of the four corners, so it enters as zero). The model takes the trim steps and
+clip levels from their design values.
+
+The same run caught each planted fault: a trim bank with seven bit 3 units (trim_weights
+13.3 %), the bank b select of bit 3 taken from trim2 (146 %), Cd2 at half its size
+(sndr 61.4 dB at ss_hot) and a count window one cycle short (62 logic bench failures).
+``signoff run signoff/integrator1.toml`` in that run ended in SIGNOFF PASS.
+
+Layout
+------
+
+The first integrator (OTA1, its CMFB, Cs1, Ci1, the trim bank and their switches) is
+drawn by ``layout/integrator1.tcl`` in Magic and measures 488.0 by 312.7 um. It is DRC
+clean in Magic and KLayout and matches its schematic in LVS (``signoff run
+signoff/integrator1.toml``, SIGNOFF PASS in the same CI run). Cs1, Ci1 and the trim units
+share one common-centroid MIM array with a ring of dummy units, and the OTA1 input pair
+is a cross-coupled quad. The other blocks are not drawn yet, so the area of the whole IP
+is not known.
+
+.. image:: integrator1_layout.png
+   :alt: integrator1 layout, capacitor array on the left and transistor rows on the right
+
+Curves
+------
+
+The model curves are rerun by ``make datasheet RUN=<run folder>`` with the tt parameters
+of that run (``spec/model/tt/model_parameters.txt``), and the offset plot reads the run's
+``spec/values.csv``. The plots below were made from the CI run of commit b36516f on
+2026-12-23. The parameter file holds six significant digits, so the rerun differs
+slightly from the bench's own run: the -6 dBFS spectrum gives 82.43 dB against the
+row's 82.71 dB at tt.
+
+.. figure:: spectrum.png
+   :alt: output spectrum at -6 dBFS
+
+   Output spectrum at -6 dBFS (0.45 V amplitude at 4.14 kHz), model at tt, 65,536
+   points with a 4-term Blackman-Harris window. The noise rises at 40 dB a decade above
+   the band, as a second-order NTF gives.
+
+.. figure:: sndr_level.png
+   :alt: SNDR against input level
+
+   SNDR in the 20 kHz band against input level, model at tt with the outputs clipped at
+   the design swing. It peaks at 84.1 dB at -5 dBFS and falls to 68.6 dB at -0.5 dBFS.
+
+.. figure:: ramp.png
+   :alt: slow ramp, quantizer input against DC input
+
+   Slow ramp from 0 to full scale over 100,000 cycles, model at tt without clipping. The
+   stable amplitude is the input at which |x2| first exceeds 20 times its rms over the
+   first tenth of the ramp, 0.979 of the reference here and 0.978 in the msa row at tt.
+
+.. figure:: offset_before_trim.png
+   :alt: offset before trim at four corners
+
+   Offset at code 16 before trim, 40 mismatch samples at each corner, from the trim
+   bench on transistors with the extracted first integrator. The offset after trim is
+   not plotted, because the search half of the trim bench is not built yet.

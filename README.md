@@ -82,6 +82,9 @@ flat (`xint1.xinp_top`, `xint1.xota_tail`), and the benches probe them in that f
 
 ## Results
 
+The datasheet, with the ports, the start-up sequence, the electrical table and the main
+curves, is [doc/datasheet.rst](doc/datasheet.rst).
+
 Every figure in this table comes from one CI run of `.ci/run` on a clean clone of commit
 9c06305 on 2026-12-23 (`signoff run signoff/jarrah_loop.toml`, verdict SIGNOFF OPEN, every
 failure listed in `signoff/pending`). Rows marked X are judged on the extracted first
