@@ -352,9 +352,9 @@ Curves
 The model curves are rerun by ``make datasheet RUN=<run folder>`` with the tt parameters
 of that run (``spec/model/tt/model_parameters.txt``), and the offset plot reads the run's
 ``spec/values.csv``. The plots below were made from the CI run of commit b36516f on
-2026-12-23. The parameter file holds six significant digits, so the rerun differs
-slightly from the bench's own run: the -6 dBFS spectrum gives 82.43 dB against the
-row's 82.71 dB at tt.
+2026-12-23. The parameter file holds six significant digits, so the rerun is not bit for
+bit the bench's own run: the -6 dBFS spectrum gives 82.43 dB against the row's 82.71 dB
+at tt.
 
 .. figure:: spectrum.png
    :alt: output spectrum at -6 dBFS
@@ -373,7 +373,7 @@ row's 82.71 dB at tt.
    :alt: slow ramp, quantizer input against DC input
 
    Slow ramp from 0 to full scale over 100,000 cycles, model at tt without clipping. The
-   stable amplitude is the input at which |x2| first exceeds 20 times its rms over the
+   stable amplitude is the input at which the magnitude of x2 first exceeds 20 times its rms over the
    first tenth of the ramp, 0.979 of the reference here and 0.978 in the msa row at tt.
 
 .. figure:: offset_before_trim.png
