@@ -236,9 +236,9 @@ and flow rows from the stock OpenROAD flow for sky130hd.
      - CI b36516f, model
    * - agreement, model against transistors on the weighted mean
      - at most 0.5 %FS
-     - not measured, the agreement bench is not built
+     - 0.048 (ff_cold; 0.000 at tt)
      - M, T
-     - none
+     - ``signoff sim ... agreement`` at tt and ff_cold, 2026-12-23, before the CI run
    * - sndr_m4, 20 kHz band at -4 dBFS (stretch)
      - at least 81 dB
      - 83.01 (ss_hot)
@@ -305,9 +305,11 @@ and flow rows from the stock OpenROAD flow for sky130hd.
      - T
      - CI b36516f, trim
 
-Two rows are not measured yet: offset_after_trim needs the search half of the trim bench
-(the start-up logic on the model with each sample's measured offset and steps, then the
-chosen code on transistors), and agreement needs its own bench. Until then there is only
+offset_after_trim is not measured yet: it needs the search half of the trim bench (the
+start-up logic on the model with each sample's measured offset and steps, then the chosen
+code on transistors). The agreement figure comes from single runs of its bench at tt and
+ff_cold, not from the CI run named above, which came before the bench. Until the search
+is built there is only
 the design estimate for the offset after trim, one step plus about 0.1 mV of decision
 error. With the largest bit 0 step measured below (1.29 mV) that is 1.39 mV against the
 1.5 mV limit, and the estimate assumes binary steps.

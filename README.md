@@ -17,8 +17,8 @@ and writes `tcl/coefficients.txt`, which the cells quote.
 ```
               +----------------------------+     +----------------------------+
  vinp, vinn ->| integrator1                |-x1->| integrator2                |-x2-+
- (cal: vcm)   |  Cs1 1 pF, Ci1 4.8 pF,     |     |  Cs2 0.3 pF, Cd2 0.15 pF,  |    |
-              |  5-bit trim bank, ota1,    |     |  Ci2 0.8 pF, ota2, cmfb    |    |
+ (cal: vcm)   |  Cs1 1 pF, Ci1 5.3 pF,     |     |  Cs2 0.45 pF, Cd2 0.2 pF,  |    |
+              |  5-bit trim bank, ota1,    |     |  Ci2 1.2 pF, ota2, cmfb    |    |
               |  cmfb, bootstrapped inputs |     |                            |    |
               +----------------------------+     +----------------------------+    |
                    ^ dp, dn, trim controls              ^ dp, dn                   v
