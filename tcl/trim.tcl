@@ -59,8 +59,9 @@ proc ::trim::pwl {first levels tclk delay vdd} {
     return "PWL([join $points])"
 }
 
-# Deck lines for q, qb and trim4 .. trim0 through 1 kOhm
-proc ::trim::pin_sources {schedule tclk vdd} {
+# Deck lines for q, qb and trim4 .. trim0 through 1 kOhm. With settable, each trim pin
+# has a DC source Vset4 .. Vset0 of 0 V in series, for alter.
+proc ::trim::pin_sources {schedule tclk vdd {settable 0}} {
     variable decision_delay
     variable code_delay
     set codes [codes $schedule]
@@ -76,8 +77,12 @@ proc ::trim::pin_sources {schedule tclk vdd} {
     lappend lines "Vqb qb_src 0 [pwl 1 $low $tclk $decision_delay $vdd]" "Rqb qb_src qb 1k"
     foreach bit {4 3 2 1 0} {
         set levels [lmap code $codes {expr {($code >> $bit) & 1}}]
-        lappend lines "Vt$bit t${bit}_src 0 [pwl [lindex $levels 0] $levels $tclk $code_delay $vdd]" \
-            "Rt$bit t${bit}_src trim$bit 1k"
+        lappend lines "Vt$bit t${bit}_src 0 [pwl [lindex $levels 0] $levels $tclk $code_delay $vdd]"
+        if {$settable} {
+            lappend lines "Vset$bit t${bit}_set t${bit}_src 0" "Rt$bit t${bit}_set trim$bit 1k"
+        } else {
+            lappend lines "Rt$bit t${bit}_src trim$bit 1k"
+        }
     }
     return [join $lines \n]
 }
@@ -267,4 +272,116 @@ proc ::trim::analyse {columns vdd tclk settle} {
     set offsets [offsets $cycles $a1]
     return [dict create a1 $a1 offsets $offsets steps [steps $offsets] x1_peak $peak \
         cal_deviation [cal_deviation $columns $vdd [expr {($settle + 0.5) * $tclk}]]]
+}
+
+# Model residual of a code: r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b
+proc ::trim::model_residual {v16 steps code} {
+    if {[llength $steps] != 5} {
+        error "trim: five steps expected, got [llength $steps]"
+    }
+    set residual $v16
+    foreach bit {0 1 2 3 4} step $steps {
+        set residual [expr {$residual + ((($code >> $bit) & 1) - ((16 >> $bit) & 1)) * $step}]
+    }
+    return $residual
+}
+
+# Figures of the search run's output: the chosen code, the model's residual at it (volts)
+# and the offset and steps that the model took (volts)
+proc ::trim::read_search {text} {
+    if {[regexp -nocase -line {^.*(error|fatal).*$} $text line]} {
+        error "trim: the search run failed: $line"
+    }
+    if {![regexp -line {^search complete$} $text]} {
+        error "trim: the search run has no completion line"
+    }
+    set figures [dict create]
+    foreach name {code model_residual_mv v16_mv step0_mv step1_mv step2_mv step3_mv step4_mv} {
+        set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+        if {[llength $found] != 2} {
+            error "trim: the search run printed [expr {[llength $found] / 2}] lines of $name, not one"
+        }
+        set value [lindex $found 1]
+        if {$name eq "code"} {
+            if {![string is integer -strict $value] || $value < 0 || $value > 31} {
+                error "trim: the search chose code '$value', which is not 0 .. 31"
+            }
+            dict set figures code $value
+        } else {
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} {
+                error "trim: $name '$value' from the search run is not a finite number in mV"
+            }
+            dict set figures [string range $name 0 end-3] [expr {1e-3 * $value}]
+        }
+    }
+    dict set figures steps [lmap bit {0 1 2 3 4} {dict get $figures step$bit}]
+    return $figures
+}
+
+proc ::trim::read_search_file {path} {
+    if {![file readable $path]} {
+        error "trim: cannot read the search run's output $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [read_search $text]
+}
+
+# offset_after_mv: the magnitude, so that the worst sample is the largest one either way
+proc ::trim::offset_after_mv {residual} {
+    expr {1e3 * abs($residual)}
+}
+
+# Offset in volts over count cycles from cycle first, all at one code, with a1 from the
+# schedule's cycles
+proc ::trim::held_offset {columns vdd tclk first count a1 code} {
+    set cycles [lrange [readings $columns $vdd $tclk] $first [expr {$first + $count - 1}]]
+    if {[llength $cycles] != $count} {
+        error "trim: the record holds [llength $cycles] of the $count cycles from cycle $first"
+    }
+    foreach cycle $cycles {
+        if {[dict get $cycle code] != $code} {
+            error "trim: the record shows code [dict get $cycle code] where code $code was applied"
+        }
+    }
+    return [dict get [offsets $cycles $a1] $code]
+}
+
+# Columns up to time stop
+proc ::trim::truncate {columns stop} {
+    set last -1
+    foreach t [dict get $columns time] {
+        if {$t > $stop} break
+        incr last
+    }
+    if {$last < 0} {
+        error "trim: the record starts after [format %.4g $stop] s"
+    }
+    dict map {name values} $columns {
+        lrange $values 0 $last
+    }
+}
+
+# ngspice ASCII raw file of one point: the search's code and the level (volts) that each
+# trim pin's series source must add to the schedule's last level to reach it
+proc ::trim::search_raw {code last vdd} {
+    set names [list code]
+    set values [list $code]
+    foreach bit {0 1 2 3 4} {
+        lappend names set$bit
+        lappend values [expr {((($code >> $bit) & 1) - (($last >> $bit) & 1)) * $vdd}]
+    }
+    set lines [list "Title: trim search" "Date: none" "Plotname: Search" "Flags: real" \
+        "No. Variables: [llength $names]" "No. Points: 1" "Variables:"]
+    set index 0
+    foreach name $names {
+        lappend lines "\t$index\t$name\tvoltage"
+        incr index
+    }
+    lappend lines "Values:" " 0\t[lindex $values 0]"
+    foreach value [lrange $values 1 end] {
+        lappend lines "\t$value"
+    }
+    return [join $lines \n]
 }

@@ -229,4 +229,88 @@ test file-missing {a missing record fails} -body {
     measure::read_columns [file join $cases no_such_trim.dat]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# Search step
+test model-t8 {design review T8: V16 = +0.67 mV, 1.14 mV steps, code 15 is -0.47 mV} {
+    millivolts [trim::model_residual 0.67e-3 {1.14e-3 2.28e-3 4.56e-3 9.12e-3 18.24e-3} 15]
+} -0.4700
+
+test model-code16 {code 16 is V16 itself} {
+    millivolts [trim::model_residual 2.1e-3 {1e-3 2e-3 4e-3 8e-3 16e-3} 16]
+} 2.1000
+
+test model-code0 {code 0 takes bit 4's step away} {
+    millivolts [trim::model_residual 0.5e-3 {1e-3 2e-3 4e-3 8e-3 16e-3} 0]
+} -15.5000
+
+test after-negative {a large negative residual gives a large positive offset_after_mv} {
+    set columns [ideal_record schedule {16 2 0 4}]
+    set residual [trim::held_offset $columns $vdd $tclk 2 4 0.2 0]
+    list [millivolts $residual] [format %.4f [trim::offset_after_mv $residual]]
+} {-12.8000 12.8000}
+
+test after-positive {a positive residual keeps its size} {
+    format %.4f [trim::offset_after_mv 0.9e-3]
+} 0.9000
+
+test after-order {of two samples the negative one is the worse, in either order} {
+    list [lsort -real -decreasing [lmap value {-1.6e-3 1.2e-3} {trim::offset_after_mv $value}]] \
+        [lsort -real -decreasing [lmap value {1.2e-3 -1.6e-3} {trim::offset_after_mv $value}]]
+} {{1.6 1.2} {1.6 1.2}}
+
+test after-wrong-code {a record that holds another code than the chosen one fails} -body {
+    trim::held_offset [ideal_record schedule {16 2 0 4}] $vdd $tclk 2 4 0.2 13
+} -returnCodes error -match glob -result {*shows code 0 where code 13 was applied*}
+
+test after-short {a record that ends before the held cycles fails} -body {
+    trim::held_offset [ideal_record schedule {16 2 0 2}] $vdd $tclk 2 4 0.2 0
+} -returnCodes error -match glob -result {*holds 2 of the 4 cycles*}
+
+test search-file {the search run's output gives its code and the model's residual} {
+    set search [trim::read_search_file [file join $cases search_good.log]]
+    list [dict get $search code] [millivolts [dict get $search model_residual]] \
+        [lmap step [dict get $search steps] {millivolts $step}]
+} {13 -1.0159 {1.0017 2.0523 3.9490 7.7930 15.9485}}
+
+test search-missing {a missing search output fails} -body {
+    trim::read_search_file [file join $cases no_such_search.log]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test search-garbled {a garbled code fails} -body {
+    trim::read_search_file [file join $cases search_garbled.log]
+} -returnCodes error -match glob -result {*code '1e'*}
+
+test search-stopped {a run that stopped before its code fails} -body {
+    trim::read_search_file [file join $cases search_stopped.log]
+} -returnCodes error -match glob -result {*no completion line*}
+
+test search-error {a run that printed an error fails} -body {
+    trim::read_search "error: done not asserted after 5410 cycles\nsearch complete\n"
+} -returnCodes error -match glob -result {*search run failed*}
+
+test search-nan {a residual that is not a number fails} -body {
+    set text [string map {-1.015894 NaN} [read [open [file join $cases search_good.log]]]]
+    trim::read_search $text
+} -returnCodes error -match glob -result {*model_residual_mv 'NaN'*}
+
+test search-twice {two codes in one output fail} -body {
+    set text [read [open [file join $cases search_good.log]]]
+    trim::read_search "code = 12\n$text"
+} -returnCodes error -match glob -result {*2 lines of code*}
+
+test search-raw {the levels that take the pins from code 0 to code 13} {
+    lrange [split [trim::search_raw 13 0 1.8] \n] end-5 end
+} [list " 0\t13" "\t1.8" "\t0.0" "\t1.8" "\t1.8" "\t0.0"]
+
+test search-raw-down {a bit that the last code sets and the chosen one clears goes down} {
+    lindex [split [trim::search_raw 0 16 1.8] \n] end
+} "\t-1.8"
+
+test truncate {rows after the stop are left out} {
+    dict get [trim::truncate {time {0 1 2 3} v(a) {5 6 7 8}} 2.5] v(a)
+} {5 6 7}
+
+test truncate-empty {a record that starts after the stop fails} -body {
+    trim::truncate {time {3 4} v(a) {5 6}} 2.5
+} -returnCodes error -match glob -result {*starts after*}
+
 cleanupTests
