@@ -518,3 +518,23 @@ under two standard errors, and the model then gave 80.8 dB at -6 dBFS and 80.0 d
 -4 dBFS, against 82.0 and 83.6 dB without it. The term was the fit's own noise turned
 into distortion. The bench now applies the term only when it is at least three standard
 errors from zero and prints the fitted value either way.
+
+Offset after trim measured from a fresh start
+---------------------------------------------
+
+The first cut of the search half ran ngspice a second time from the same deck and seed,
+holding the chosen code from a new operating point for two settling and two measured
+cycles. It added 6.5 to 7.4 CPU s a sample at tt (about 3.3 s of it loading and the
+operating point), so a sample took 26.4 and 27.2 s, over the 25 s budget. Sample 1 at tt
+also read -0.918 mV at code 13 that way, against -0.712 mV when the same code follows the
+schedule in one transient, and three further pairs of cycles there stayed within 0.03 mV
+of -0.71 mV. The transient now stops after the schedule, the search runs, and series
+sources on the trim pins are altered before the transient resumes, so the chosen code
+needs neither a new operating point nor a new draw. An alterparam from a file sourced by
+the control section did not take effect, so ngspice loads the code as a one-point raw
+file instead.
+
+The model's residual and the transistors' differ by up to 0.5 mV over the first six
+samples (tt sample 4: -0.369 mV on the model, +0.132 mV on transistors at code 15). The
+fresh-start result above suggests that offset_before_mv, taken two cycles after the
+operating point, still holds part of a start-up drift. This is not resolved yet.
