@@ -530,7 +530,7 @@ circuit took 198 s and the integrators 60 s. At ff_cold the same command took 44
 about 8 to 10 runs on 8 cores. That is over the 5 CPU minutes a corner that the bench
 must keep. The whole circuit alone was 267 s at ff_cold on a quieter machine.
 
-We tried a 4 ns step limit on the integrators transient, as the modulator deck has
+A 4 ns step limit was tried on the integrators transient, as the modulator deck has
 (``tran 2n ... 0 4n``, run by hand on copies of the bench's decks). It took 52 s in place
 of 60 s at tt and 85 s in place of 105 s at ff_cold, and moved the tt fit by at most
 5 uV in v16 and 2e-5 in c1. The bench would still need about 410 s at ff_cold, so the
