@@ -168,8 +168,20 @@ summing nodes add the rest, and the spread fell from 1.63 to 1.72 mV with the 48
 to 1.39 to 1.46 mV with the 192 um2 one. The CPU times were taken with eight runs at a
 time; the bench takes 12.7 s at least at tt.
 
-The search half of the trim bench, and with it the offset_after_trim row, is not built
-yet; `signoff/pending` lists it with every part still to build.
+The search half runs in the same ngspice run. The transient stops 40 ns into cycle 15, a
+Tcl step started by ngspice's `shell` (`benches/trim_search.tcl`) measures V16 and the
+steps from the record so far and runs `rtl/startup_cal.sv` around the model in Icarus with
+them (r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b, design review T8). The chosen
+code goes back to ngspice through five 0 V sources in series with the trim pins, changed
+with `alter`, and the transient resumes; cycles 15 and 16 give the offset at that code.
+The bench prints `offset_after_mv` (its magnitude, so the worst sample is the largest,
+design review S3), its signed value, `code_after` and the model's own residual. The search
+uses the model without noise or leakage and with the design a1 and clip levels; only V16
+and the steps come from the sample. A first run of 4 samples at tt and 2 at ff_cold
+(`signoff sim signoff/jarrah_loop.toml trim --corner C --samples N -j 2`) gave 0.13 to
+0.92 mV, with the model and the transistors up to 0.5 mV apart at the same code (Design
+failures, Offset after trim measured from a fresh start); a sample took 18 to 23 CPU s at
+tt and 31 to 37 s at ff_cold with other runs on the machine.
 
 ### Start-up logic
 
