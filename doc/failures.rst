@@ -556,3 +556,15 @@ The model's residual and the transistors' differ by up to 0.5 mV over the first 
 samples (tt sample 4: -0.369 mV on the model, +0.132 mV on transistors at code 15). The
 fresh-start result above suggests that offset_before_mv, taken two cycles after the
 operating point, still holds part of a start-up drift. This is not resolved yet.
+
+Trim sample with no operating point
+-----------------------------------
+
+With the search half in the trim bench, ``signoff sim signoff/jarrah_loop.toml trim
+--corner tt,ss_hot,ss_cold,ff_cold -j 8`` (2026-12-23, commit a1941c9) measured 159 of the
+160 samples, with offset_after_mv at most 0.964 mV. At ss_cold sample 32 the operating
+point failed ("source stepping failed", then "Transient op failed, timestep too small"),
+and the search and the resumed transient had no record to work from, so the bench exited
+with an error and the row is not measured whole. The same sample ran in the CI run of
+b36516f, before the search was added. The cause is not traced, and the row stays in
+``signoff/pending``.
