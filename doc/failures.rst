@@ -469,8 +469,8 @@ model evaluation and each MIM unit with its two series resistors and their nodes
 line with m and mult set to the finger count, as the schematic writes its matched devices,
 and the parallel MIM units into one line with m and mf set to the unit count (130
 transistor and 25 MIM lines). ``make extracted`` writes it, and ``signoff/jarrah_loop.toml``
-signs off on it by its ``extracted`` key; ``signoff/integrator1.toml`` still simulates
-Magic's netlist as it is. On the same drawing, ``signoff sim signoff/jarrah_loop.toml
+signs off on it by its ``extracted`` key (``signoff/integrator1.toml`` too, since the
+settle timing below). On the same drawing, ``signoff sim signoff/jarrah_loop.toml
 trim_steps --corner tt`` gave a weight error of 15.31 % on Magic's netlist and 15.37 % on
 the merged one (the same steps within 0.01 mV), and the modulator bench at tt gave the
 same mean error, 0.016 %FS, and power, 0.805 mW, in 186 CPU s; at ff_cold it took 232 s.
