@@ -49,22 +49,30 @@ module logic_tb;
         foreach (outputs[b]) if ($isunknown(outputs[b])) unknown_outputs++;
     endtask
 
-    // reset asserted between edges; the outputs must reach their reset values at once
+    task automatic check_reset_outputs(inout bit broken);
+        count_unknown();
+        if (trim !== 5'd16 || cal !== 1'b1 || done !== 1'b0) broken = 1;
+    endtask
+
+    // reset held over some rising edges; the outputs must reach their reset values at once
+    task automatic hold_reset(input int edges, inout bit broken);
+        rst_n = 1'b0;
+        #1;
+        check_reset_outputs(broken);
+        repeat (edges) begin
+            @(posedge clk);
+            check_reset_outputs(broken);
+        end
+        #(PERIOD_NS / 5);
+        rst_n = 1'b1;
+    endtask
+
+    // reset asserted between edges
     task automatic apply_reset(output bit broken);
         broken = 0;
         @(posedge clk);
         #(PERIOD_NS / 5);
-        rst_n = 1'b0;
-        #1;
-        count_unknown();
-        if (trim !== 5'd16 || cal !== 1'b1 || done !== 1'b0) broken = 1;
-        repeat (4) begin
-            @(posedge clk);
-            count_unknown();
-            if (trim !== 5'd16 || cal !== 1'b1 || done !== 1'b0) broken = 1;
-        end
-        #(PERIOD_NS / 5);
-        rst_n = 1'b1;
+        hold_reset(4, broken);
     endtask
 
     // From the release of reset: counts falling edges and checks the outputs half a cycle
@@ -139,17 +147,7 @@ module logic_tb;
             run_sequence(reset_edge, final_code, failed);
             broken |= failed;
             #(PERIOD_NS / 3);
-            rst_n = 1'b0;
-            #1;
-            count_unknown();
-            if (trim !== 5'd16 || cal !== 1'b1 || done !== 1'b0) broken = 1;
-            repeat (3) begin
-                @(posedge clk);
-                count_unknown();
-                if (trim !== 5'd16 || cal !== 1'b1 || done !== 1'b0) broken = 1;
-            end
-            #(PERIOD_NS / 5);
-            rst_n = 1'b1;
+            hold_reset(3, broken);
         end
         run_sequence(0, final_code, failed);
         broken |= failed;

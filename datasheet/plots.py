@@ -16,6 +16,7 @@ TONE_HALF_WIDTH = 4
 REFERENCE_V = 0.9
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SAMPLES = 40
+OFFSET_AFTER_LIMIT_MV = 1.5
 
 
 def fail(message):
@@ -142,37 +143,52 @@ def plot_ramp(model, label):
     save(figure, "doc/ramp.png")
 
 
-def plot_offsets(run, label):
+def read_samples(run, row_name):
     path = os.path.join(run, "spec", "values.csv")
     if not os.path.exists(path):
         fail(f"no {path}")
-    offsets = {corner: {} for corner in CORNERS}
+    values = {corner: {} for corner in CORNERS}
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            if row.get("row") != "offset_before_trim":
+            if row.get("row") != row_name:
                 continue
             match = re.match(r"^(\w+) sample (\d+)$", row["where"])
-            if not match or match.group(1) not in offsets:
-                fail(f"offset_before_trim at '{row['where']}' is not a corner and sample")
-            offsets[match.group(1)][int(match.group(2))] = float(row["value"])
+            if not match or match.group(1) not in values:
+                fail(f"{row_name} at '{row['where']}' is not a corner and sample")
+            values[match.group(1)][int(match.group(2))] = float(row["value"])
     for corner in CORNERS:
-        if sorted(offsets[corner]) != list(range(1, SAMPLES + 1)):
-            fail(f"{path} holds {len(offsets[corner])} offset_before_trim samples at {corner}, not {SAMPLES}")
+        if sorted(values[corner]) != list(range(1, SAMPLES + 1)):
+            fail(f"{path} holds {len(values[corner])} {row_name} samples at {corner}, not {SAMPLES}")
+    return {corner: np.array([values[corner][sample] for sample in range(1, SAMPLES + 1)]) for corner in CORNERS}
 
+
+def plot_samples(samples, ylabel, title, limit, path):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for position, corner in enumerate(CORNERS):
-        values = np.array([offsets[corner][sample] for sample in range(1, SAMPLES + 1)])
+        values = samples[corner]
         spread = (np.arange(SAMPLES) / (SAMPLES - 1) - 0.5) * 0.5
         axes.plot(position + spread, values, "o", markersize=3, color="#1f4e9a")
         axes.plot([position - 0.3, position + 0.3], [values.mean()] * 2, color="#c03030", linewidth=1)
         axes.text(position + 0.32, values.mean(), f"{values.mean():.2f}\n({values.std(ddof=1):.2f})", fontsize=7, va="center")
+    if limit is not None:
+        axes.axhline(limit, color="#808080", linewidth=0.8, linestyle="--")
+        axes.text(len(CORNERS) - 0.25, limit, "limit", fontsize=7, va="bottom", ha="right", color="#606060")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_xlim(-0.5, len(CORNERS) - 0.2)
-    axes.set_ylabel("Offset at code 16 (mV)")
-    axes.set_title(f"Offset before trim, 40 mismatch samples a corner, mean (sigma) in red\n{label}", fontsize=9)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, axis="y", linewidth=0.3)
     figure.tight_layout()
-    save(figure, "doc/offset_before_trim.png")
+    save(figure, path)
+
+
+def plot_offsets(run, label):
+    plot_samples(read_samples(run, "offset_before_trim"), "Offset at code 16 (mV)",
+                 f"Offset before trim, {SAMPLES} mismatch samples a corner, mean (sigma) in red\n{label}",
+                 None, "doc/offset_before_trim.png")
+    plot_samples(read_samples(run, "offset_after_trim"), "Offset magnitude at the chosen code (mV)",
+                 f"Offset after trim, {SAMPLES} mismatch samples a corner, mean (sigma) in red\n{label}",
+                 OFFSET_AFTER_LIMIT_MV, "doc/offset_after_trim.png")
 
 
 def main():
