@@ -14,7 +14,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-# Deck. The transient stops while the search runs, and the series sources Vset4 .. Vset0
+# Deck. The transient stops while the search runs, and the sources Vset4 .. Vset0
 # then move the trim pins to the chosen code; alter and resume keep the sample's mismatch
 # and state, so the chosen code needs no operating point of its own.
 set deck [open [file join $dir trim.sp] w]

@@ -59,8 +59,10 @@ proc ::trim::pwl {first levels tclk delay vdd} {
     return "PWL([join $points])"
 }
 
-# Deck lines for q, qb and trim4 .. trim0 through 1 kOhm. With settable, each trim pin
-# has a DC source Vset4 .. Vset0 of 0 V in series, for alter.
+# Deck lines for q, qb and trim4 .. trim0 through 1 kOhm. With settable, each trim pin's
+# source stands on a DC source Vset4 .. Vset0 of 0 V, for alter. On the ground side it
+# leaves the operating point exactly as without it; in series on the pin side, one
+# mismatch sample's operating point failed.
 proc ::trim::pin_sources {schedule tclk vdd {settable 0}} {
     variable decision_delay
     variable code_delay
@@ -77,12 +79,12 @@ proc ::trim::pin_sources {schedule tclk vdd {settable 0}} {
     lappend lines "Vqb qb_src 0 [pwl 1 $low $tclk $decision_delay $vdd]" "Rqb qb_src qb 1k"
     foreach bit {4 3 2 1 0} {
         set levels [lmap code $codes {expr {($code >> $bit) & 1}}]
-        lappend lines "Vt$bit t${bit}_src 0 [pwl [lindex $levels 0] $levels $tclk $code_delay $vdd]"
+        set ground [expr {$settable ? "t${bit}_set" : 0}]
+        lappend lines "Vt$bit t${bit}_src $ground [pwl [lindex $levels 0] $levels $tclk $code_delay $vdd]"
         if {$settable} {
-            lappend lines "Vset$bit t${bit}_set t${bit}_src 0" "Rt$bit t${bit}_set trim$bit 1k"
-        } else {
-            lappend lines "Rt$bit t${bit}_src trim$bit 1k"
+            lappend lines "Vset$bit t${bit}_set 0 0"
         }
+        lappend lines "Rt$bit t${bit}_src trim$bit 1k"
     }
     return [join $lines \n]
 }
