@@ -566,5 +566,15 @@ With the search half in the trim bench, ``signoff sim signoff/jarrah_loop.toml t
 point failed ("source stepping failed", then "Transient op failed, timestep too small"),
 and the search and the resumed transient had no record to work from, so the bench exited
 with an error and the row is not measured whole. The same sample ran in the CI run of
-b36516f, before the search was added. The cause is not traced, and the row stays in
-``signoff/pending``.
+b36516f, before the search was added.
+
+The search had added a 0 V source Vset4 .. Vset0 in series between each trim pin's PWL
+source and its 1 kOhm resistor, for ``alter``. ``signoff sim ... trim --corner ss_cold
+--samples 32 -j 2`` (commit e2a1cf8) gave the same failure at sample 32. On copies of
+that sample's deck, cut to a 20 ns transient, the deck as it was failed its operating
+point, the same deck without the Vset sources passed through dynamic gmin stepping, and
+raising itl1 to 500 did not help. The pin voltages are the same in every variant, so the
+difference is in the path of the Newton iterations, which the extra branch rows changed.
+Each Vset source now stands between its PWL source and ground, so that the PWL source
+rides on it. That deck passed at once and gave the same operating point as the deck
+without the sources (x1p and x1n equal to ten digits).
