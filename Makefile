@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches logic flow crossings datasheet pending summary
+.PHONY: all test tcltest dcpath ktc layout extracted png signoff coefficients switches logic flow crossings datasheet tables pending summary
 
 all: extracted
 	$(SIGNOFF) sim signoff/jarrah_loop.toml modulator --corner tt
@@ -76,8 +76,9 @@ crossings: extracted
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 \
 	    --out build/crossings/sim | tee build/crossings.log
 
-# Datasheet plots from a recorded sign-off run, outside make test. The model curves
-# take the run's tt parameters, and each plot names the run by RUN_LABEL.
+# Datasheet plots and the results tables of README.md and doc/datasheet.rst from a
+# recorded sign-off run, outside make test. The model curves take the run's tt
+# parameters, and each plot and table names the run by RUN_LABEL.
 RUN ?= build/signoff/jarrah_loop
 RUN_LABEL ?= run in $(RUN)
 build/venv/installed:
@@ -85,7 +86,10 @@ build/venv/installed:
 	build/venv/bin/pip install matplotlib numpy
 	touch $@
 
-datasheet: build/venv/installed
+tables:
+	python3 datasheet/tables.py $(RUN) "$(RUN_LABEL)"
+
+datasheet: build/venv/installed tables
 	tclsh datasheet/model_runs.tcl $(RUN) build/datasheet
 	build/venv/bin/python datasheet/plots.py $(RUN) build/datasheet "$(RUN_LABEL)"
 
