@@ -150,6 +150,8 @@ extraction, so the T rows of those benches also run on the drawn integrator. The
 blocks are simulated from their schematics. RTL rows come from startup_cal in Icarus
 and flow rows from the stock OpenROAD flow for sky130hd.
 
+.. begin electrical table (datasheet/tables.py)
+
 .. list-table::
    :header-rows: 1
    :widths: 40 16 20 6 18
@@ -304,6 +306,8 @@ and flow rows from the stock OpenROAD flow for sky130hd.
      - 0.044 (ss_cold)
      - T
      - CI b36516f, trim
+
+.. end electrical table
 
 offset_after_trim is not measured yet: it needs the search half of the trim bench (the
 start-up logic on the model with each sample's measured offset and steps, then the chosen

@@ -94,6 +94,8 @@ schematic", and the netlist of each run (`cells.spice`) shows "integrator1, extr
 the project". The noise figure is an estimate from kT/C and a held-phase `.noise` run,
 because ngspice has no periodic noise analysis.
 
+<!-- begin results table (datasheet/tables.py) -->
+
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | function_tt (T), the same figure at tt alone | at most 1 %FS | 0.176 | | | | met |
@@ -112,6 +114,8 @@ because ngspice has no periodic noise analysis.
 | trim_weights (T), project row, nominal | at most 5 % | 2.03 | | | | met |
 | cal_short (T), project row, nominal | at most 0.1 mV | | | 0.044 | | met |
 | offset_before_trim, 40 samples a corner, reported | no limit | | | | | see below |
+
+<!-- end results table -->
 
 The same run caught both circuit faults of `signoff/jarrah_loop.toml`: the trim bank
 drawn with seven bit 3 units a bank (trim_weights 13.3 %) and the bank b select of bit 3
@@ -299,5 +303,6 @@ signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pendin
 | `make logic` | the start-up logic bench and reset test in Icarus |
 | `make flow` | startup_cal through the stock OpenROAD flow, with its slack |
 | `make coefficients` | regenerates `tcl/coefficients.txt` |
+| `make tables` | rewrites the results tables of this file and `doc/datasheet.rst` from a recorded run (`RUN`, `RUN_LABEL`), as `make datasheet` also does |
 
 `.ci/run` installs what the tests use and calls `make test`.
