@@ -11,7 +11,7 @@ if {[catch {coefficients::read_coefficients [file join $root tcl coefficients.tx
 }
 dict with design {}
 
-# OTA gains, both integrators and the comparator
+# First-integrator curve, OTA2 gain, second integrator and comparator
 set loop [bench::loop_parameters $design]
 set parameters [dict get $loop parameters]
 foreach name {a1 b1 c1 a2} {
@@ -39,10 +39,8 @@ proc parameter {name value source} {
 parameter noise_rms [expr {$inband_uv * 1e-6 * sqrt($osr)}] \
     "noise bench estimate [format %.2f $inband_uv] uV in band, times sqrt(OSR)"
 
-# not measured here
-foreach bit {0 1 2 3 4} {
-    parameter step$bit [expr {(1 << $bit) * 1e-3}] "design value, not measured by this bench (the trim bench measures it)"
-}
+# The swing deck alone takes longer than this whole bench may at ff_cold, so the clip
+# levels stay at the design range, twice the smaller one-sided swing at ss_cold.
 parameter clip1_v $range_v "design value from the ss_cold swing in tcl/coefficients.txt, not measured at this corner"
 parameter clip2_v $range_v "design value from the ss_cold swing in tcl/coefficients.txt, not measured at this corner"
 parameter seed 1 "fixed"
@@ -73,8 +71,14 @@ dict for {name entry} $parameters {
     lassign $entry value source
     puts [format "note: %-15s %-12.6g %s" $name $value $source]
 }
-puts [format "note: fit residual %.2f uV a cycle on x1, %.2f uV on x2; clock to dout %.2f to %.2f ns" \
-    [expr {1e6 * [dict get $loop residual1]}] [expr {1e6 * [dict get $loop residual2]}] [expr {1e9 * [lindex $delays 0]}] [expr {1e9 * [lindex $delays end]}]]
+puts [format "note: fit residual %.2f uV a cycle on x1, %.2f uV on x2" \
+    [expr {1e6 * [dict get $loop residual1]}] [expr {1e6 * [dict get $loop residual2]}]]
+puts [format "note: clock to dout %.2f, %.2f and %.2f ns (min, median, max of %d changes in the integrators transient)" \
+    [expr {1e9 * [lindex $delays 0 0]}] [expr {1e9 * [lindex $delays [expr {[llength $delays] / 2}] 0]}] \
+    [expr {1e9 * [lindex $delays end 0]}] [llength $delays]]
+puts "note: clock to dout against |x2| as decided: [join [lmap pair [lsort -real -index 1 $delays] {
+    format {%.2f ns at %.3f V} [expr {1e9 * [lindex $pair 0]}] [lindex $pair 1]}] {, }]"
+puts "note: the model's DAC follows the decision at once and dout only carries it out, so the delay law moves dout alone"
 puts "note: the noise is an estimate from kT/C and a held-phase .noise run, as the noise bench says"
 puts "note: msa runs without clipping; the SNDR runs clip at the design swing"
 bench::cpu_notes

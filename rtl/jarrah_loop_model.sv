@@ -1,8 +1,9 @@
-// Timed real-number model of the jarrah-loop modulator. The comparator takes the sign
-// of x2 on each rising clk edge and dout follows clk_to_dout_ns later. On the falling
-// edge, as phase 2 begins, both integrators take one step of the CIFB equations with
-// the input sampled in phase 1, the offset and trim, a noise sample and the leakage
-// of their finite OTA gain, and their outputs clip at the OTA swing.
+// Timed real-number model of the jarrah-loop modulator. On each rising clk edge the
+// comparator takes the sign of x2, and dout follows after a delay that grows as |x2|
+// shrinks. On the falling edge, as phase 2 begins, both integrators take one step with
+// the sampled input, offset and trim, a noise sample and the leakage of their OTAs, the
+// first along a polynomial fitted to integrator1 on transistors, and both clip at the
+// OTA swing.
 `timescale 1ns/1ps
 module jarrah_loop_model (
     input  logic       clk,
@@ -16,13 +17,17 @@ module jarrah_loop_model (
     real vref = 0.9;
 
     // first integrator: input and DAC charge per cycle over Ci1, leakage, and the
-    // curve terms of the input charge (u^2, u^3 and u x1) from the transistor fit
+    // curve terms fitted to integrator1 on transistors, in x1 (x1^2, x1^3), in the
+    // input (u^2, u^3) and across (u x1, v x1)
     real a1 = 20.0 / 106.0;
     real b1 = 20.0 / 106.0;
     real leak1 = 0.0;
+    real curve_x2 = 0.0;
+    real curve_x3 = 0.0;
     real curve_u2 = 0.0;
     real curve_u3 = 0.0;
     real curve_ux = 0.0;
+    real curve_vx = 0.0;
 
     // second integrator
     real c1 = 9.0 / 24.0;
@@ -44,6 +49,7 @@ module jarrah_loop_model (
     real clip1_v = 0.814;
     real clip2_v = 0.814;
     real clk_to_dout_ns = 5.0;
+    real clk_to_dout_tau_ns = 0.0;
 
     // states, differential volts, and the decision as +1/-1
     real x1 = 0.0;
@@ -59,9 +65,12 @@ module jarrah_loop_model (
         if ($value$plusargs("a1=%f", a1)) ;
         if ($value$plusargs("b1=%f", b1)) ;
         if ($value$plusargs("leak1=%f", leak1)) ;
+        if ($value$plusargs("curve_x2=%f", curve_x2)) ;
+        if ($value$plusargs("curve_x3=%f", curve_x3)) ;
         if ($value$plusargs("curve_u2=%f", curve_u2)) ;
         if ($value$plusargs("curve_u3=%f", curve_u3)) ;
         if ($value$plusargs("curve_ux=%f", curve_ux)) ;
+        if ($value$plusargs("curve_vx=%f", curve_vx)) ;
         if ($value$plusargs("c1=%f", c1)) ;
         if ($value$plusargs("a2=%f", a2)) ;
         if ($value$plusargs("leak2=%f", leak2)) ;
@@ -77,6 +86,7 @@ module jarrah_loop_model (
         if ($value$plusargs("clip1_v=%f", clip1_v)) ;
         if ($value$plusargs("clip2_v=%f", clip2_v)) ;
         if ($value$plusargs("clk_to_dout_ns=%f", clk_to_dout_ns)) ;
+        if ($value$plusargs("clk_to_dout_tau_ns=%f", clk_to_dout_tau_ns)) ;
         if ($value$plusargs("x1=%f", x1)) ;
         if ($value$plusargs("x2=%f", x2)) ;
     end
@@ -104,10 +114,13 @@ module jarrah_loop_model (
         gaussian = $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // decision
+    // decision; the comparator regenerates longer from a small x2
     always @(posedge clk) begin
+        real level;
         v = (x2 > 0.0) ? 1.0 : -1.0;
-        dout <= #(clk_to_dout_ns) (v > 0.0);
+        level = (x2 > 0.0) ? x2 : -x2;
+        if (level < 1.0e-6) level = 1.0e-6;
+        dout <= #(clk_to_dout_ns + clk_to_dout_tau_ns * $ln(1.0 / level)) (v > 0.0);
     end
 
     // phase 2
@@ -115,8 +128,10 @@ module jarrah_loop_model (
         real x1_next;
         real x2_next;
         u = (cal ? 0.0 : vin) + trim_offset(trim) + noise_rms * gaussian();
-        x1_next = (1.0 - leak1) * x1 + a1 * u + curve_u2 * u * u + curve_u3 * u * u * u
-                  + curve_ux * u * x1 - b1 * v * vref;
+        x1_next = (1.0 - leak1) * x1 + curve_x2 * x1 * x1 + curve_x3 * x1 * x1 * x1
+                  + a1 * u + curve_u2 * u * u + curve_u3 * u * u * u
+                  - b1 * v * vref
+                  + curve_ux * u * x1 + curve_vx * v * x1;
         x2_next = (1.0 - leak2) * x2 + c1 * x1 - a2 * v * vref;
         x1 = limit(x1_next, clip1_v);
         x2 = limit(x2_next, clip2_v);

@@ -1,6 +1,7 @@
 # ngspice runs and block fits shared by the command benches
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] curve.tcl]
 
 namespace eval ::bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -10,6 +11,10 @@ namespace eval ::bench {
     variable corner {}
     variable tclk 195.3125e-9
     variable vref_design 0.9
+    # curve run: cycles, settling cycles among them, largest planned |x1|
+    variable curve_cycles 26
+    variable curve_settle 2
+    variable curve_limit 0.6
     # CPU seconds of each ngspice run, by folder
     variable cpu [dict create]
 }
@@ -105,77 +110,134 @@ proc ::bench::figure {log name} {
     return $value
 }
 
-# Least squares by the normal equations: rows of regressors, one target each.
-# Returns the coefficients, their standard errors and the rms residual.
-proc ::bench::least_squares {rows targets} {
-    set size [llength [lindex $rows 0]]
-    set count [llength $rows]
-    if {$count < $size + 2} {
-        fail "a fit of $size terms needs more than $count cycles"
-    }
-    set width [expr {2 * $size + 1}]
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j < $width} {incr j} {
-            set m($i,$j) [expr {$j == $size + 1 + $i ? 1.0 : 0.0}]
+# Vinp and Vinn for an input that takes inputs(n) a quarter cycle into cycle n, ahead
+# of the phase 1 that samples it
+proc ::bench::input_sources {inputs} {
+    variable tclk
+    set previous [lindex $inputs 0]
+    set points [list 0 $previous]
+    set n 0
+    foreach u $inputs {
+        if {$u != $previous} {
+            set t [expr {($n + 0.25) * $tclk}]
+            lappend points [format %.4e $t] $previous [format %.4e [expr {$t + 1e-9}]] $u
+            set previous $u
         }
+        incr n
     }
-    foreach row $rows target $targets {
-        for {set i 0} {$i < $size} {incr i} {
-            for {set j 0} {$j < $size} {incr j} {
-                set m($i,$j) [expr {$m($i,$j) + [lindex $row $i] * [lindex $row $j]}]
-            }
-            set m($i,$size) [expr {$m($i,$size) + [lindex $row $i] * $target}]
-        }
-    }
-
-    # Gauss-Jordan on the normal matrix, its right side and the identity
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i $k} {$i < $size} {incr i} {
-            if {abs($m($i,$k)) > abs($m($pivot,$k))} {set pivot $i}
-        }
-        if {abs($m($pivot,$k)) < 1e-18} {
-            fail "the fit is singular: the cycles do not separate its terms"
-        }
-        for {set j 0} {$j < $width} {incr j} {
-            set swap $m($k,$j)
-            set m($k,$j) $m($pivot,$j)
-            set m($pivot,$j) $swap
-        }
-        set scale $m($k,$k)
-        for {set j 0} {$j < $width} {incr j} {
-            set m($k,$j) [expr {$m($k,$j) / $scale}]
-        }
-        for {set i 0} {$i < $size} {incr i} {
-            if {$i == $k} continue
-            set factor $m($i,$k)
-            for {set j 0} {$j < $width} {incr j} {
-                set m($i,$j) [expr {$m($i,$j) - $factor * $m($k,$j)}]
-            }
-        }
-    }
-    set solution {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend solution $m($i,$size)
-    }
-    set sum 0.0
-    foreach row $rows target $targets {
-        set fitted 0.0
-        foreach x $row c $solution {set fitted [expr {$fitted + $x * $c}]}
-        set sum [expr {$sum + ($target - $fitted) ** 2}]
-    }
-    set variance [expr {$sum / ($count - $size)}]
-    set errors {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend errors [expr {sqrt($variance * $m($i,[expr {$size + 1 + $i}]))}]
-    }
-    return [list $solution $errors [expr {sqrt($sum / $count)}]]
+    set pwl_p [join [lmap {t u} $points {list $t [expr {0.9 + $u / 2.0}]}]]
+    set pwl_n [join [lmap {t u} $points {list $t [expr {0.9 - $u / 2.0}]}]]
+    return "Vinp vinp_src 0 PWL($pwl_p)\nVinn vinn_src 0 PWL($pwl_n)"
 }
 
-# The loop's parameters from block runs at this corner: the OTA gains from the loop
-# benches as they stand, then both integrators and the comparator on one transient.
-# Returns a dict with parameters (name to value and source), the fit residuals on
-# x1 and x2 (V a cycle) and the clock to dout delays (s).
+# q and qb for decisions(n), as the comparator would set them
+proc ::bench::decision_sources {decisions} {
+    variable tclk
+    variable vdd
+    set high [lmap v $decisions {expr {$v > 0}}]
+    set low [lmap v $decisions {expr {$v < 0}}]
+    join [list \
+        "Vq q_src 0 [trim::pwl [lindex $low 0] $high $tclk $trim::decision_delay $vdd]" "Rq q_src q 1k" \
+        "Vqb qb_src 0 [trim::pwl [lindex $high 0] $low $tclk $trim::decision_delay $vdd]" "Rqb qb_src qb 1k"] \n
+}
+
+# The first integrator's curve: integrator1 through its input switches, with bench
+# decisions that walk x1 over about +/-0.6 V while the input steps over +/-0.7 V and the
+# code takes 16 and each bit changed from it in turn. x1's step in each phase 2 is fitted
+# to the terms of curve::terms. Returns a dict with parameters (name to value and
+# source), residual (V a cycle), cycles and the x1 range reached.
+proc ::bench::first_integrator {design} {
+    variable dir
+    variable root
+    variable vdd
+    variable tclk
+    variable vref_design
+    variable curve_cycles
+    variable curve_settle
+    variable curve_limit
+    dict with design {}
+
+    set plan [curve::plan $a1_realised $vref_design [curve::codes $curve_cycles $curve_settle] $curve_limit]
+    set inputs [dict get $plan inputs]
+    set decisions [dict get $plan decisions]
+    set codes [dict get $plan codes]
+    set cycles [llength $inputs]
+    set lines [list ".include [file join $root benches curve_circuit.inc]" \
+        [input_sources $inputs] [decision_sources $decisions]]
+    foreach bit {4 3 2 1 0} {
+        set levels [lmap code $codes {expr {($code >> $bit) & 1}}]
+        lappend lines "Vt$bit t${bit}_src 0 [trim::pwl [lindex $levels 0] $levels $tclk $trim::code_delay $vdd]" \
+            "Rt$bit t${bit}_src trim$bit 1k"
+    }
+    set saved [lrange $trim::columns_needed 1 end]
+    lappend lines ".options klu noinit" ".save [join $saved]" \
+        ".control" "set wr_singlescale" "set wr_vecnames" \
+        "tran 2n [format %.6e [expr {($cycles + 1) * $tclk}]]" \
+        "wrdata curve.dat [join $saved]" ".endc"
+    simulate curve "integrator1 through its input switches, bench decisions and codes" [join $lines \n]
+
+    if {[catch {
+        set readings [trim::readings [measure::read_columns [file join $dir curve curve.dat]] $vdd $tclk]
+        set rows {}
+        set targets {}
+        set lowest 0.0
+        set highest 0.0
+        for {set n $curve_settle} {$n < $cycles} {incr n} {
+            set reading [lindex $readings $n]
+            dict with reading {}
+            if {$decision != [lindex $decisions $n] || $code != [lindex $codes $n]} {
+                error "cycle $n has decision $decision and code $code on the pins, not\
+                    [lindex $decisions $n] and [lindex $codes $n]"
+            }
+            lappend rows [curve::row [lindex $inputs $n] $decision $reference $start $code]
+            lappend targets [expr {$end - $start}]
+            set lowest [expr {min($lowest, $start)}]
+            set highest [expr {max($highest, $start)}]
+        }
+        set fit [curve::fit [curve::terms] $rows $targets {a1 b1 drift leak1 trim0 trim1 trim2 trim3 trim4}]
+    } message]} {
+        fail "curve: $message"
+    }
+
+    set count [llength $rows]
+    set source [format "curve transient, %d cycles, x1 from %.2f to %.2f V, inputs -0.7 to 0.7 V, both DAC signs" \
+        $count $lowest $highest]
+    set a1 [dict get $fit a1 value]
+    set parameters [dict create]
+    foreach name [curve::terms] {
+        dict with fit $name {}
+        set fitted_text [format "full fit %.4g +/- %.2g" $fitted $error]
+        switch -glob -- $name {
+            leak1 {
+                dict set parameters leak1 [list $value "$source, $fitted_text, always entered, as OTA1's finite gain makes it real"]
+            }
+            a1 - b1 {
+                dict set parameters $name [list $value "$source, $fitted_text (design [format %.5f $a1_realised])"]
+            }
+            drift {
+                dict set parameters v16 [list [expr {$value / $a1}] "$source, x1 drift over a1 at code 16, $fitted_text"]
+            }
+            trim* {
+                set bit [string index $name end]
+                set changed [llength [lsearch -all [lrange $codes $curve_settle end] [expr {16 ^ (1 << $bit)}]]]
+                dict set parameters step$bit [list [expr {$value / $a1}] \
+                    "$source, bit $bit changed from code 16 in $changed cycles, x1 drift $fitted_text, over a1"]
+            }
+            default {
+                set text [expr {$entered ? "$fitted_text, resolved" : "$fitted_text, not resolved, so 0"}]
+                dict set parameters $name [list $value "$source, $text"]
+            }
+        }
+    }
+    return [dict create parameters $parameters residual [dict get $fit residual] \
+        cycles $count lowest $lowest highest $highest]
+}
+
+# The loop's parameters from block runs at this corner: the first integrator's curve,
+# the OTA2 gain from its loop bench as it stands, then the second integrator and the
+# comparator on a short transient of both integrators. Returns a dict with parameters
+# (name to value and source), the fit residuals on x1 and x2 (V a cycle) and the clock
+# to dout delays (s), each with |x2| as the comparator decided on it (V).
 proc ::bench::loop_parameters {design} {
     variable root
     variable dir
@@ -183,19 +245,18 @@ proc ::bench::loop_parameters {design} {
     variable tclk
     variable vref_design
     dict with design {}
-    set parameters [dict create]
 
-    # OTA gains
-    set log [project_deck ota1_loop benches/ota1_loop.sp]
-    set gain1_db [figure $log dc_gain_db]
+    set curve [first_integrator $design]
+    set parameters [dict get $curve parameters]
+
+    # OTA2 gain
     set log [project_deck ota2_loop benches/ota2_loop.sp]
     set gain2_db [figure $log dc_gain_db]
 
-    # Integrators and comparator on one transient. The input takes a new level each
-    # cycle and the bench decisions come from the ideal loop on that input, so that both
-    # states stay in range while the input, the decision and x1 vary independently.
-    set levels {0.6 -0.3 0.0 0.45 -0.6 0.15 0.3 -0.45 0.7 -0.15 -0.7 0.45 0.0 -0.3 0.6 0.15
-        -0.6 0.3 -0.45 0.7 -0.15 0.0 0.45 -0.7}
+    # Second integrator and comparator. The input takes a new level each cycle and the
+    # bench decisions come from the ideal loop on that input, so that both states stay
+    # in range while x1 and the decision vary independently.
+    set levels {0.6 -0.3 0.0 0.45 -0.6 0.15 0.3}
     set settle 2
     set inputs [concat {0.0 0.0} $levels]
     set decisions {}
@@ -208,30 +269,10 @@ proc ::bench::loop_parameters {design} {
         set x1 [expr {$x1 + $a1_realised * ($u - $v * $vref_design)}]
     }
     set cycles [llength $inputs]
-
-    set high [lmap v $decisions {expr {$v > 0}}]
-    set low [lmap v $decisions {expr {$v < 0}}]
-    set points {}
-    set previous [lindex $inputs 0]
-    lappend points 0 $previous
-    set n 0
-    foreach u $inputs {
-        if {$u != $previous} {
-            set t [expr {($n + 0.25) * $tclk}]
-            lappend points [format %.4e $t] $previous [format %.4e [expr {$t + 1e-9}]] $u
-            set previous $u
-        }
-        incr n
-    }
-    set pwl_p [join [lmap {t u} $points {list $t [expr {0.9 + $u / 2.0}]}]]
-    set pwl_n [join [lmap {t u} $points {list $t [expr {0.9 - $u / 2.0}]}]]
     set saved {v(x1p) v(x1n) v(x2p) v(x2n) v(refp) v(refn) v(q) v(clk) v(dout)}
     set body [join [list \
         ".include [file join $root benches model_circuit.inc]" \
-        "Vinp vinp_src 0 PWL($pwl_p)" \
-        "Vinn vinn_src 0 PWL($pwl_n)" \
-        "Vq q_src 0 [trim::pwl [lindex $low 0] $high $tclk $trim::decision_delay $vdd]" "Rq q_src q 1k" \
-        "Vqb qb_src 0 [trim::pwl [lindex $high 0] $low $tclk $trim::decision_delay $vdd]" "Rqb qb_src qb 1k" \
+        [input_sources $inputs] [decision_sources $decisions] \
         ".options klu noinit" \
         ".save [join $saved]" \
         ".control" "set wr_singlescale" "set wr_vecnames" \
@@ -242,12 +283,10 @@ proc ::bench::loop_parameters {design} {
     if {[catch {
         set columns [measure::read_columns [file join $dir integrators integrators.dat]]
         set times [dict get $columns time]
-        set rows1 {}
-        set targets1 {}
-        set rows2 {}
-        set targets2 {}
+        set rows {}
+        set targets {}
         set lead $trim::x1_lead
-        for {set n $settle} {$n < $cycles - 1} {incr n} {
+        for {set n $settle} {$n < $cycles} {incr n} {
             set start [expr {($n + 1) * $tclk - $lead}]
             set end [expr {($n + 2) * $tclk - $lead}]
             foreach state {x1 x2} {
@@ -264,56 +303,60 @@ proc ::bench::loop_parameters {design} {
             set t [expr {($n + 1.5) * $tclk - $trim::reference_lead}]
             set reference [expr {[measure::sample $times [dict get $columns v(refp)] $t]
                 - [measure::sample $times [dict get $columns v(refn)] $t]}]
-            set u [lindex $inputs $n]
-            lappend rows1 [list $u [expr {-$v * $reference}] [expr {$u * $u * $u}] 1.0]
-            lappend targets1 [expr {$x1_after - $x1_before}]
-            lappend rows2 [list $x1_before [expr {-$v * $reference}] 1.0]
-            lappend targets2 [expr {$x2_after - $x2_before}]
+            lappend rows [list $x1_before [expr {-$v * $reference}] 1.0]
+            lappend targets [expr {$x2_after - $x2_before}]
             set last_reference $reference
         }
-        set delays [lsort -real [measure::clock_to_output $columns $vdd $tclk $settle [expr {$cycles - $settle - 1}]]]
+        lassign [curve::least_squares $rows $targets] fit2 errors2 residual2
+
+        # dout changes, each with |x2| as the comparator decided on it
+        set delays {}
+        foreach change [measure::output_changes $columns $vdd $tclk $settle [expr {$cycles - $settle}]] {
+            lassign $change n delay
+            set t [expr {($n + 0.5) * $tclk}]
+            set level [expr {abs([measure::sample $times [dict get $columns v(x2p)] $t]
+                - [measure::sample $times [dict get $columns v(x2n)] $t])}]
+            lappend delays [list $delay $level]
+        }
+        set delays [lsort -real -index 0 $delays]
     } message]} {
         fail $message
     }
 
-    # First integrator: x1 moves by a1 u + curve_u3 u^3 - b1 v ref + a1 v16 in phase 2.
-    # Leakage is taken from the OTA gain, because it moves x1 by well under the 5 uV a
-    # cycle that the transient resolves. The cubic term enters the model only when the
-    # fit resolves it to three standard errors, because an unresolved term would add
-    # distortion of the fit's own noise to the SNDR.
-    lassign [least_squares $rows1 $targets1] fit1 errors1 residual1
-    lassign $fit1 a1 b1 cubic drift1
-    set cubic_error [lindex $errors1 2]
-    set curve_u3 [expr {abs($cubic) > 3.0 * $cubic_error ? $cubic : 0.0}]
-    lassign [least_squares $rows2 $targets2] fit2 errors2 residual2
-    lassign $fit2 c1 a2 drift2
-    set cycles_fitted [llength $rows1]
-    set source_fit "integrators transient, $cycles_fitted cycles at inputs from -0.7 to 0.7 V, both DAC signs"
-    dict set parameters a1 [list $a1 "$source_fit, input charge (design [format %.5f $a1_realised])"]
-    dict set parameters b1 [list $b1 "$source_fit, DAC charge (design [format %.5f $a1_realised])"]
-    dict set parameters curve_u3 [list $curve_u3 [format "%s, cubic term of the input charge, fitted %.3g +/- %.2g%s" \
-        $source_fit $cubic $cubic_error [expr {$curve_u3 == 0.0 ? ", not resolved, so 0" : ""}]]]
-    dict set parameters c1 [list $c1 "$source_fit (design [format %.5f $c1_realised])"]
-    dict set parameters a2 [list $a2 "$source_fit (design [format %.5f $a2_realised])"]
-    dict set parameters v16 [list [expr {$drift1 / $a1}] "$source_fit, x1 drift over a1 at code 16"]
+    set source_fit "integrators transient, [llength $rows] cycles at inputs from -0.7 to 0.7 V, both DAC signs"
+    foreach name {c1 a2} value [lrange $fit2 0 1] error [lrange $errors2 0 1] {
+        dict set parameters $name [list $value [format "%s, fitted +/- %.2g (design %.5f)" \
+            $source_fit $error [set ${name}_realised]]]
+    }
     dict set parameters vref [list $last_reference "integrators transient, refp - refn at the end of phase 2"]
-
-    set gain1 [expr {pow(10.0, $gain1_db / 20.0)}]
-    set gain2 [expr {pow(10.0, $gain2_db / 20.0)}]
-    dict set parameters leak1 [list [expr {($cs1_units + 31.0 * $cu_fF / $unit_fF) / $ci1_units / $gain1}] \
-        "ota1_loop dc gain [format %.1f $gain1_db] dB, (Cs1 + Ctrim) / Ci1 over the gain"]
-    dict set parameters leak2 [list [expr {double($cs2_units + $cd2_units) / $ci2_units / $gain2}] \
-        "ota2_loop dc gain [format %.1f $gain2_db] dB, (Cs2 + Cd2) / Ci2 over the gain"]
-    set middle [lindex $delays [expr {[llength $delays] / 2}]]
-    dict set parameters clk_to_dout_ns [list [expr {1e9 * $middle}] \
-        "integrators transient, median of [llength $delays] dout changes on the real x2"]
+    dict set parameters leak2 [list [expr {double($cs2_units + $cd2_units) / $ci2_units / pow(10.0, $gain2_db / 20.0)}] \
+        [format "ota2_loop dc gain %.1f dB, (Cs2 + Cd2) / Ci2 over the gain" $gain2_db]]
+    # Clock to dout: the regeneration law where the fit resolves its slope, and the
+    # median otherwise
+    set middle [lindex $delays [expr {[llength $delays] / 2}] 0]
+    if {[catch {measure::delay_law $delays} law]} {
+        fail $law
+    }
+    lassign $law t0 tau t0_error tau_error
+    set source_delay "integrators transient, [llength $delays] dout changes on the real x2 at |x2| from\
+        [format %.3f [tcl::mathfunc::min {*}[lmap pair $delays {lindex $pair 1}]]] to\
+        [format %.3f [tcl::mathfunc::max {*}[lmap pair $delays {lindex $pair 1}]]] V"
+    set law_text [format "t0 + tau ln(1 V / |x2|) fitted with tau %.3f +/- %.3f ns" [expr {1e9 * $tau}] [expr {1e9 * $tau_error}]]
+    if {abs($tau) > $curve::resolved * $tau_error} {
+        dict set parameters clk_to_dout_ns [list [expr {1e9 * $t0}] "$source_delay, t0 of $law_text"]
+        dict set parameters clk_to_dout_tau_ns [list [expr {1e9 * $tau}] "$source_delay, $law_text, resolved"]
+    } else {
+        dict set parameters clk_to_dout_ns [list [expr {1e9 * $middle}] "$source_delay, median"]
+        dict set parameters clk_to_dout_tau_ns [list 0.0 "$source_delay, $law_text, not resolved, so 0"]
+    }
 
     dict for {parameter entry} $parameters {
         if {![string is double -strict [lindex $entry 0]]} {
             fail "parameter $parameter is not a number: '[lindex $entry 0]'"
         }
     }
-    return [dict create parameters $parameters residual1 $residual1 residual2 $residual2 delays $delays]
+    return [dict create parameters $parameters residual1 [dict get $curve residual] \
+        residual2 $residual2 delays $delays]
 }
 
 # The setting of every parameter, as the model takes it

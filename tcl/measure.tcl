@@ -1,4 +1,5 @@
 # Waveform measurements shared by the bench scripts
+source [file join [file dirname [info script]] curve.tcl]
 
 namespace eval ::measure {}
 
@@ -177,6 +178,11 @@ proc ::measure::crossing {times values level t_from t_to direction} {
 # cycles first .. first+count-1 whose decision differs from the one before. A cycle
 # whose clock edge is missing is an error; at least one change must be found.
 proc ::measure::clock_to_output {columns vdd tclk first count} {
+    lmap change [output_changes $columns $vdd $tclk $first $count] {lindex $change 1}
+}
+
+# The same changes as cycle and delay pairs
+proc ::measure::output_changes {columns vdd tclk first count} {
     foreach name {time v(clk) v(dout)} {
         if {![dict exists $columns $name]} {
             error "measure: the record has no $name column"
@@ -185,7 +191,7 @@ proc ::measure::clock_to_output {columns vdd tclk first count} {
     set times [dict get $columns time]
     set clock [dict get $columns v(clk)]
     set levels [dict get $columns v(dout)]
-    set delays {}
+    set changes {}
     for {set n $first} {$n < $first + $count} {incr n} {
         set nominal [expr {($n + 0.5) * $tclk}]
         set edge [crossing $times $clock [expr {$vdd / 2.0}] \
@@ -195,13 +201,13 @@ proc ::measure::clock_to_output {columns vdd tclk first count} {
         }
         set change [crossing $times $levels [expr {$vdd / 2.0}] $edge [expr {$edge + $tclk / 2.0}] either]
         if {$change ne {}} {
-            lappend delays [expr {$change - $edge}]
+            lappend changes [list $n [expr {$change - $edge}]]
         }
     }
-    if {[llength $delays] == 0} {
+    if {[llength $changes] == 0} {
         error "measure: dout did not change in cycles $first to [expr {$first + $count - 1}]"
     }
-    return $delays
+    return $changes
 }
 
 # Index of the first time at or after t
@@ -261,4 +267,24 @@ proc ::measure::range_limit {levels gains limit} {
         set previous_gain $gain
     }
     error "measure: the gain stays above $limit over the whole sweep"
+}
+
+# Comparator regeneration law t = t0 + tau ln(1 V / |x2|) fitted to delay and |x2|
+# pairs. Returns t0, tau and their standard errors (s).
+proc ::measure::delay_law {pairs} {
+    if {[llength $pairs] < 4} {
+        error "measure: a delay law needs four or more delays, got [llength $pairs]"
+    }
+    set rows {}
+    set targets {}
+    foreach pair $pairs {
+        lassign $pair delay level
+        if {![string is double -strict $delay] || ![string is double -strict $level] || $level <= 0.0} {
+            error "measure: '$pair' is not a delay and a positive |x2|"
+        }
+        lappend rows [list 1.0 [expr {-log($level)}]]
+        lappend targets $delay
+    }
+    lassign [curve::least_squares $rows $targets] values errors
+    return [list {*}$values {*}$errors]
 }

@@ -126,6 +126,25 @@ test delay-order {the longest delay is found first or last} {
         [format %.1f [expr {1e9 * [tcl::mathfunc::max {*}$late]}]]
 } {20.0 20.0}
 
+test delay-cycles {each change comes with the cycle whose clock edge caused it} {
+    lmap change [measure::output_changes [record 200e-9 {5e-9 12e-9 7e-9}] 1.8 200e-9 1 2] {
+        format "%d %.2f" [lindex $change 0] [expr {1e9 * [lindex $change 1]}]
+    }
+} {{1 12.00} {2 7.00}}
+
+test delay-law {a known regeneration law comes back from delays at several |x2|} {
+    # 9 ns plus 0.5 ns per e-fold below 1 V
+    set pairs [lmap level {0.3 0.02 0.1 0.005 0.05} {
+        list [expr {9e-9 + 0.5e-9 * log(1.0 / $level)}] $level
+    }]
+    lassign [measure::delay_law $pairs] t0 tau
+    format "%.3f %.3f" [expr {1e9 * $t0}] [expr {1e9 * $tau}]
+} {9.000 0.500}
+
+test delay-law-garbled {a zero |x2| fails} -body {
+    measure::delay_law {{9e-9 0.1} {9e-9 0.2} {9e-9 0.0} {9e-9 0.3}}
+} -returnCodes error -match glob -result {*not a delay and a positive |x2|}
+
 test delay-no-clock {a record with no clock edge fails} -body {
     set columns [record 200e-9 {5e-9 5e-9}]
     dict set columns v(clk) [lrepeat [llength [dict get $columns time]] 0]

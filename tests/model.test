@@ -91,4 +91,36 @@ test model-10 {a garbled value fails} -body {
     model::run $directory {vin 0.3x samples 16} bad.txt
 } -returnCodes error -match glob -result {*Extra character*}
 
+test model-12 {the curve terms come back through the parameter check} -body {
+    model::run $directory {curve_x2 1e-4 curve_x3 -2e-3 curve_u2 -3e-5 curve_u3 6e-4 curve_ux 5e-5
+        curve_vx 2e-5 clk_to_dout_tau_ns 0.58 samples 16 settle 0} curve.txt
+    expr 1
+} -result 1
+
+test model-13 {a gain that falls at large x1 costs SNDR, and its mirror costs about as much} -body {
+    # x1 loses 2 % of itself a cycle at 0.5 V
+    set falling [model::sndr $directory {amplitude 0.45 curve_x3 -0.08} falling.txt]
+    set rising [model::sndr $directory {amplitude 0.45 curve_x3 0.08} rising.txt]
+    list [expr {$falling < $reference - 3.0}] [expr {abs($falling - $rising) < 3.0}]
+} -result {1 1}
+
+# The comparator's regeneration: t0 + tau ln(1 V / |x2|) from the rising edge to dout
+set delay_tb [file join $directory dout_delay.vvp]
+exec iverilog -g2012 -o $delay_tb [file join $model::root rtl jarrah_loop_model.sv] \
+    [file join [file dirname [info script]] cases dout_delay_tb.sv]
+proc dout_delay {args} {
+    global delay_tb
+    set output [exec vvp -n $delay_tb {*}[lmap {name value} $args {string cat + $name = $value}]]
+    if {![regexp -line {^delay_ns = (\S+)$} $output -> delay]} {
+        error "no delay in '$output'"
+    }
+    return $delay
+}
+
+test model-11 {dout follows the decision by t0 plus tau per e-fold of |x2| under 1 V} -body {
+    list [dout_delay x2 0.1 clk_to_dout_ns 5 clk_to_dout_tau_ns 0.5] \
+        [dout_delay x2 0.001 clk_to_dout_ns 5 clk_to_dout_tau_ns 0.5] \
+        [dout_delay x2 0.001 clk_to_dout_ns 5]
+} -result {6.1510 8.4540 5.0000}
+
 cleanupTests
