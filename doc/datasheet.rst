@@ -325,9 +325,13 @@ and a 14.0 mV bit 4. What this does to the search is for the offset_after_trim r
 
 The noise row is an estimate from kT/C and a held-phase .noise run, because ngspice has
 no periodic noise analysis. The model's SNDR holds that estimate as a seeded noise
-sample, and its first integrator has no distortion term yet (the cubic term of the input
-charge was not resolved at any of the four corners, so it enters as zero). The model takes the trim steps and
-clip levels from their design values.
+sample. From commit 52a5601 on, the model's first integrator follows a curve fitted to
+integrator1 with x1 walked from -0.58 to 0.53 V and the input over +/-0.7 V, with terms
+in x1^2, x1^3, u^2, u^3, u x1 and v x1. None of them was resolved to three standard
+errors at any corner, so the first integrator is linear in the model to about 1.5e-4
+V^-2 on x1^3, and the sndr row read 81.1 to 83.5 dB (``signoff sim
+signoff/jarrah_loop.toml model``, one run a corner). The model takes its trim steps from
+the same run and its clip levels from their design values.
 
 The same run caught each planted fault: a trim bank with seven bit 3 units (trim_weights
 13.3 %), the bank b select of bit 3 taken from trim2 (146 %), Cd2 at half its size

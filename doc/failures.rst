@@ -517,7 +517,8 @@ and applied it as fitted. At tt it came out as 1.1e-4 with a standard error of 0
 under two standard errors, and the model then gave 80.8 dB at -6 dBFS and 80.0 dB at
 -4 dBFS, against 82.0 and 83.6 dB without it. The term was the fit's own noise turned
 into distortion. The bench now applies the term only when it is at least three standard
-errors from zero and prints the fitted value either way.
+errors from zero and prints the fitted value either way. The curve run (First-integrator
+curve run time, below) has since replaced that sweep.
 
 Agreement bench run time at ff_cold
 -----------------------------------
@@ -568,3 +569,67 @@ and the search and the resumed transient had no record to work from, so the benc
 with an error and the row is not measured whole. The same sample ran in the CI run of
 b36516f, before the search was added. The cause is not traced, and the row stays in
 ``signoff/pending``.
+
+First-integrator curve run time
+-------------------------------
+
+The model bench fits the first integrator's step per cycle on a transient of integrator1
+alone (``benches/curve_circuit.inc``, 26 cycles) and keeps the integrators transient for
+c1, a2 and the clock-to-dout delays only. Before the change, ``signoff sim
+signoff/jarrah_loop.toml model`` took 158 CPU s at tt and 252 s at ff_cold (commit
+35a652b, the integrators transient alone 112 and 190 s), already over the 3 minutes
+that the bench may take. The same command on commit 52a5601 took 172, 176, 176 and
+231 CPU s at tt, ss_hot, ss_cold and ff_cold, with the load average between 2.6 and 7
+on the 8 cores. At ff_cold the curve took 95 s, the nine-cycle integrators transient
+84 s (about 13 s of it the operating point), the noise deck 14 s, ota2_loop 10 s and
+the model runs 16 s. These figures move with the load: one six-cycle deck took 15 and
+28 CPU s in two runs at tt.
+
+Three ways to cut the time were tried by hand on copies of the bench's decks. A 4 ns
+step limit gave 19 % fewer time points but saved only 4 to 8 % of the CPU time, and it
+moved the x1^3 term of the tt fit across the three-error limit, so it is not used. The
+second integrator alone with x1 from a bench source cost about as much a cycle as both
+integrators, because the comparator and its swdrive carry over a third of the cost
+(six cycles took 44 CPU s with them and 28 s without, side by side at tt), and it left
+59 uV a cycle of residual on x2, against 7 to 22 uV with integrator1 driving x1 in the
+nine-cycle run, so it was dropped. ota1_loop is no longer run,
+because the curve fits the leakage. The model bench stays over its budget at ff_cold,
+and ``signoff/pending`` lists it.
+
+Swing and trim-step decks in the model bench
+--------------------------------------------
+
+The model was meant to take its clip levels and trim steps at the bench's corner from
+the project's own decks. Run by hand with the model bench's ff_cold netlist, the swing
+deck took 308 CPU s (152 operating points with an AC point each) and the trim_steps deck
+51 s. The swing deck alone is longer than the whole model bench may take, so the clip
+levels stay at the design range (twice the smaller one-sided ss_cold swing of the
+coefficient file, 0.814 V). At ff_cold that deck gives 0.521 V below and 0.552 V above
+vcm for OTA1 and 0.529 and 0.544 V for OTA2, so the measured clip would be 1.04 V and
+1.06 V. The trim steps are fitted in the curve run instead, from cycles whose code
+differs from 16 in one bit (four cycles a bit).
+
+The curve run's steps come out 1 to 6 % larger than the trim_steps deck's at the same
+corner: bit 0 to 4 give 1.030, 2.049, 4.058, 8.142 and 16.15 mV at tt against 0.994,
+2.022, 3.895, 7.830 and 15.79 mV, and 0.887 to 14.42 mV at ff_cold against 0.840 to
+14.16 mV. For bits 3 and 4 that is 3.5 to 5.3 standard errors. Terms for the code
+change from the previous cycle and for each bit against x1, the input and the decision
+were fitted in turn and none was resolved. The cause is not traced. No model bench row
+depends on it, because the bench runs at code 16.
+
+Floor of the curve fit
+----------------------
+
+With every term the fit leaves about 10 uV a cycle on x1 (26 cycles, 15 terms), and
+with the terms that entered 17 to 24 uV. The curve deck of an earlier plan, run with a
+0.5 ns step limit or with reltol = 1e-4 at tt, moved each cycle's step by about 4.5 uV,
+almost all of it common to every cycle, and left the full fit's residual at 10.5 uV
+against 9.9 uV. Terms in the previous cycle's input, decision, x1 or step, and in the
+size of the step, were tried and none took more than 1 uV off. x1 still moves by up to
+25 uV in phase 1, but it is within 2 uV of its end value 10 ns before phase 2, where it
+is read. The floor sets the resolution of the curve to about 1.5e-4 V^-2 on x1^3. At
+every corner the x1^3 term came out between 4.0e-4 and 6.3e-4, positive, at 2.5 to 3.1
+standard errors, so it did not enter. Run by hand with the bench's procedures, the
+noiseless model at -6 dBFS gave 84.6 dB without the term, 87.1 and 84.6 dB with -5e-4
+and +5e-4, and 55.3 dB with -0.08.
+

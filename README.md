@@ -246,18 +246,41 @@ trim faults (146 % and 13.3 %) and Cd2 drawn with two units in place of four
 
 `rtl/jarrah_loop_model.sv` is a timed real-number model of the loop in Icarus: both
 integrators with their measured coefficients and the leakage of their OTAs' finite gain,
+a first integrator whose step follows a polynomial fitted to integrator1 on transistors,
 an input-referred noise sample a cycle from a seeded generator, the offset and trim steps
-(r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b), clipping and the clock-to-dout
-delay. The `model` bench (`benches/model.tcl`, with procedures shared with the agreement
-bench in `tcl/bench.tcl`) runs ota1_loop, ota2_loop, noise and a 26-cycle transient of
-integrator1 (extracted), integrator2 and the comparator at its own corner. It fits a1,
-the DAC coefficient, c1, a2 and V16 by least squares and prints each parameter with its
-source before it runs the model. `tcl/spectrum.tcl` measures SNDR, the stable amplitude
-and the NTF peak, with tests in `tests/spectrum.test` and `tests/model.test`. The trim
-steps and clip levels are still design values, the first integrator's cubic term is
-applied only when the fit resolves it to three standard errors (it did not at tt or
-ss_cold), and the curve over x1 levels and both DAC signs of design review S2 is not
-built; these stay in `signoff/pending`. From the CI run of b36516f on 2026-12-23:
+(r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b), clipping and a clock-to-dout
+delay that grows as |x2| shrinks. The `model` bench (`benches/model.tcl`, with procedures
+shared with the agreement bench in `tcl/bench.tcl` and `tcl/curve.tcl`) runs its block
+simulations at its own corner and prints each parameter with its source before it runs
+the model:
+
+| Run | Circuit | Gives |
+|---|---|---|
+| curve | integrator1 (extracted) with bias, ladder, clockgen and swdrive, 26 cycles of bench decisions that walk x1 over about +/-0.55 V while the input steps over +/-0.7 V and the code changes one bit from 16 in turn | a1, b1, V16, leak1, the curve terms and the five trim steps |
+| ota2_loop | the project's deck as it stands | leak2 |
+| integrators | both integrators and the comparator, 9 cycles | c1, a2, the reference, the clock-to-dout delays |
+| noise | the project's deck and post script | the noise sample's rms |
+
+The curve terms (x1^2, x1^3, u^2, u^3, u x1 and v x1) enter the model only when the fit
+resolves them to three standard errors. None did at any corner, so the first integrator
+is linear within the fit's resolution (Floor of the curve fit, in `doc/failures.rst`).
+The delay follows t0 + tau ln(1 V / |x2|) where the slope is resolved (tau of 0.59 to
+1.63 ns at ss_hot, ss_cold and ff_cold) and the median otherwise (tt). The clip levels
+stay at the design range, because the swing deck alone takes longer than the bench may.
+`tcl/spectrum.tcl` measures SNDR, the stable amplitude and the NTF peak, with tests in
+`tests/spectrum.test`, `tests/model.test` and `tests/curve.test`. `signoff sim
+signoff/jarrah_loop.toml model --corner C` on commit 52a5601 (2026-12-23) gave:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sndr (M), -6 dBFS | at least 78 dB | 82.81 | 81.10 | 82.28 | 83.50 |
+| msa (M) | at least 0.7 | 0.977 | 0.979 | 0.979 | 0.978 |
+| sndr_m4 (M, stretch), -4 dBFS | at least 81 dB | 83.88 | 83.18 | 84.48 | 84.06 |
+| ntf_peak (X, stretch) | at most 2.2 | 1.994 | 2.017 | 2.019 | 1.971 |
+
+The bench took 172, 176, 176 and 231 CPU s at these corners, over its 3 minutes at
+ff_cold, which `signoff/pending` lists. The CI run of b36516f on 2026-12-23, before the
+curve, gave:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
