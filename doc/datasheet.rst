@@ -309,14 +309,18 @@ and flow rows from the stock OpenROAD flow for sky130hd.
 
 .. end electrical table
 
-offset_after_trim is not measured yet: it needs the search half of the trim bench (the
-start-up logic on the model with each sample's measured offset and steps, then the chosen
-code on transistors). The agreement figure comes from single runs of its bench at tt and
-ff_cold, not from the CI run named above, which came before the bench. Until the search
-is built there is only
-the design estimate for the offset after trim, one step plus about 0.1 mV of decision
-error. With the largest bit 0 step measured below (1.29 mV) that is 1.39 mV against the
-1.5 mV limit, and the estimate assumes binary steps.
+offset_after_trim is measured by the search half of the trim bench. For each corner and
+mismatch sample the bench measures the offset at code 16 and each bit's step on
+transistors, runs startup_cal around the model with those figures in Icarus, and applies
+the chosen code on transistors again. The row is the magnitude of the offset at that
+code. ``signoff sim signoff/jarrah_loop.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 4``
+(2026-12-23, commit ff96723) measured all 160 samples. The largest was 0.964 mV
+(ss_cold sample 27), and the mean per corner was 0.36 to 0.41 mV with a sigma of 0.24 to
+0.31 mV (Offset after trim below). At the chosen code the offset on transistors
+differs from the model's own residual by -0.20 to +0.96 mV, 0.24 mV on average. That
+difference is left in the row, because the model only chooses the code. The agreement
+figure comes from single runs of its bench at tt and ff_cold, not from the CI run named
+above.
 
 offset_before_trim is the offset at code 16, signed, so it holds that code's +0.5 step.
 Its mean is 1.24 to 1.50 mV and its sigma 1.39 to 1.46 mV per corner (Offset before trim
@@ -325,7 +329,8 @@ sample. Bit 0 gives 0.66 to 1.29 mV over the 160 samples, lowest at ff_cold. Und
 mismatch the bits are less nearly binary than the nominal trim_weights row shows: the
 worst bit of a sample departs from its binary weight times that sample's bit 0 step by
 0.9 to 19.1 % at tt and by up to 33.3 % at ff_cold, where one sample has a 0.66 mV bit 0
-and a 14.0 mV bit 4. What this does to the search is for the offset_after_trim row to show.
+and a 14.0 mV bit 4. The search still ends within the offset_after_trim limit on every
+sample, because it works from each sample's own steps.
 
 The noise row is an estimate from kT/C and a held-phase .noise run, because ngspice has
 no periodic noise analysis. The model's SNDR holds that estimate as a seeded noise
@@ -390,5 +395,10 @@ at tt.
    :alt: offset before trim at four corners
 
    Offset at code 16 before trim, 40 mismatch samples at each corner, from the trim
-   bench on transistors with the extracted first integrator. The offset after trim is
-   not plotted, because the search half of the trim bench is not built yet.
+   bench on transistors with the extracted first integrator.
+
+.. figure:: offset_after_trim.png
+   :alt: offset after trim at four corners
+
+   Magnitude of the offset at the code that startup_cal chose, for the same samples,
+   measured on transistors after the search. The dashed line is the 1.5 mV limit.
