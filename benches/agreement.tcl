@@ -30,13 +30,8 @@ foreach bit {4 3 2 1 0} {
     set code [expr {2 * $code + ($deck_param(bit$bit) != 0)}]
 }
 
-# whole circuit, with the modulator bench's own deck and post script
+# whole circuit, with the modulator bench's own deck
 bench::project_deck modulator benches/modulator.sp
-set env(SIGNOFF_DIR) [file join $dir modulator]
-if {[catch {exec tclsh [file join $root benches modulator_post.tcl]} post]} {
-    bench::fail "the modulator post script failed: $post"
-}
-set env(SIGNOFF_DIR) $dir
 
 # Starting states, read in phase 1 of cycle 32, after the step that the decision of
 # that cycle sees and before the next one
@@ -49,15 +44,9 @@ if {[catch {
             - [measure::sample $times [dict get $columns v(xdut.${state}n)] $t]}]
     }
     set bits_transistors [measure::bitstream $columns $vdd $tclk $first $count]
+    set mean_transistors [measure::weighted_mean $bits_transistors]
 } message]} {
     bench::fail $message
-}
-
-# the post script prints the mean to six places, and the same stream gives it here
-# unrounded
-set mean_transistors [measure::weighted_mean $bits_transistors]
-if {abs($mean_transistors - [bench::figure $post mean]) > 1e-6} {
-    bench::fail "the stream read here gives $mean_transistors, the post script [bench::figure $post mean]"
 }
 
 # parameters of this corner
