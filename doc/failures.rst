@@ -537,6 +537,104 @@ of 60 s at tt and 85 s in place of 105 s at ff_cold, and moved the tt fit by at 
 step limit is not applied, because it also changes the model bench, which shares the
 transient. The run time at ff_cold is open.
 
+Where the whole-circuit transient spends its time
+-------------------------------------------------
+
+The modulator deck was run by hand from the copies that ``signoff sim
+signoff/jarrah_loop.toml modulator --corner tt`` and ``--corner ff_cold`` leave (commit
+35a652b), with ``rusage all`` after the transient. The circuit holds 489 BSIM4 instances,
+219 of them in clockgen, swdrive and the comparator, with 1,468 capacitors and 2,744
+equations, and the deck saves eleven vectors. Device evaluation takes most of the time.
+
+===============================  ===========  ===========
+Count                            tt           ff_cold
+===============================  ===========  ===========
+Newton iterations                148,867      227,105
+Accepted time points             25,371       27,689
+Rejected time points             6,278        7,389
+Device load, share of the run    76 %         78 %
+LU factor, share of the run      12 %         12 %
+===============================  ===========  ===========
+
+About 110 of the 160 time points a cycle fall within 10 ns after the two clock edges,
+and most of the rest sit at the 4 ns step cap. Raising itl4 from 10 to 30 left every
+count unchanged, so the steps are not cut by Newton failures.
+
+The options below were tried on the first 12 us at tt. The run time is given as Newton
+iterations, because the CPU time of one deck moved by nearly half with the load on the
+machine.
+
+====================================  ==================  ==========================================
+Change to the deck                    Newton iterations   Note
+====================================  ==================  ==========================================
+none                                  57,065              9,610 accepted and 2,389 rejected points
+step cap 2 ns                         62,915
+step cap 8 ns                         53,311
+step cap 16 ns                        52,192
+step cap 40 ns                        51,883
+``.options bypass=1``                 56,242              20 to 30 % less load time an iteration
+sparse solver in place of KLU         56,395              LU factor time 2.4 times KLU's
+``method=gear``                       86,795              4,962 rejected points
+``itl4=30``                           57,065
+====================================  ==================  ==========================================
+
+The step cap and device bypass were then run on the whole deck at both corners. Power
+moved by at most 0.06 %, startup_us stayed at tt and moved by one half cycle (2.536 to
+2.438 us) at ff_cold with both changes, and every figure that follows the bitstream
+moved. The columns give the deck as it stands and then each change, at tt and then at
+ff_cold.
+
+=====================  =========  =========  =========  =========  =========  =========  =========  =========
+Figure                 tt         16 ns      bypass     both       ff_cold    16 ns      bypass     both
+=====================  =========  =========  =========  =========  =========  =========  =========  =========
+mean_error_pct         0.1763     0.0801     0.1282     0.2244     0.1282     2.5801     0.2244     0.2244
+power_mw               0.80507    0.80508    0.80553    0.80547    0.84806    0.84808    0.84842    0.84846
+startup_ref_peak_ma    0.647      0.675      0.669      0.635      0.650      0.654      0.658      0.654
+clk_to_dout_max_ns     11.77      22.33      11.67      15.15      7.79       7.61       7.93       7.84
+x1_peak_v              0.355      0.384      0.375      0.384      0.372      0.374      0.376      0.371
+Newton iterations      148,867    138,896    147,902    137,209    227,105    213,153    224,015    219,444
+=====================  =========  =========  =========  =========  =========  =========  =========  =========
+
+None of them is applied. With a DC input of a third of full scale the loop settles into
+one of several limit cycles (011 repeated, or 111001), and any change to the step
+sequence can move it from one to another. The streams parted from the bench's own at
+cycle 11 at tt and between cycles 32 and 57 at ff_cold. With the 16 ns cap at ff_cold
+the loop ran 0111111 and then 111001 through the middle of the window, where the
+triangular weights are largest, and the mean error came to 2.58 %FS, over the 1 %FS of
+the mean_error row. The row therefore depends on the step sequence as well as on the
+circuit, by far more than the 0.8 %FS that design review R7 allowed for the window ends.
+This is not resolved. The saving on offer was small in any case: the 16 ns cap saves 6
+to 7 % of the iterations and bypass about a quarter of the load time, so the two
+together would not bring ff_cold within 5 CPU minutes on this machine (523 s).
+
+The same deck on the same circuit (mean errors of 0.176 and 0.128 %FS, as in the CI run
+of b36516f) took 198 CPU s at tt in the agreement runs recorded above. On 2026-12-23 it
+took 391 s at tt inside the agreement bench with a load average near 2, 444 s for the
+whole ``signoff sim`` command near 3, and 555 s by hand near 7 (user and system time).
+At ff_cold it took 516, 654 and 832 s in the same three ways. The first 12 us at tt took
+151 s on an idle machine and 221 s near a load of 7, for exactly the same 57,065
+iterations. CPU time on these shared machines follows the machine as much as the deck,
+so the iteration counts above are the figures to compare.
+
+At commit 1f7b074, ``signoff sim signoff/jarrah_loop.toml agreement --corner tt --out
+build/signoff/agree_tt -j 1`` took 526 CPU s and ``--corner ff_cold`` 705 CPU s, with
+load averages between 1.0 and 2.3 (the tt run beside a hand run and then beside the
+ff_cold run).
+
+==============================  ========  ========
+Part of the agreement bench     tt (s)    ff_cold (s)
+==============================  ========  ========
+whole circuit                   391       516
+integrators transient           100       159
+ota1_loop and ota2_loop         17        16
+signoff, Tcl and the model      18        14
+total                           526       705
+==============================  ========  ========
+
+The agreement figures were 0.0000 %FS at tt and 0.0481 %FS at ff_cold, as before. The
+bench now takes the transistor mean from the bitstream it reads for the parting note,
+and no longer runs the modulator post script beside it.
+
 Offset after trim measured from a fresh start
 ---------------------------------------------
 
