@@ -57,7 +57,6 @@ set parameters [dict get $loop parameters]
 # noise sample would move the model's mean and not the transistors'.
 set settings [dict merge [bench::settings $parameters] [dict create \
     noise_rms 0 seed 1 \
-    step0 1e-3 step1 2e-3 step2 4e-3 step3 8e-3 step4 16e-3 \
     clip1_v [dict get $design range_v] clip2_v [dict get $design range_v] \
     x1 [format %.8g $start(x1)] x2 [format %.8g $start(x2)] \
     amplitude 0 dc $deck_param(vdiff) code $code settle 0 samples $count]]
