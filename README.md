@@ -297,9 +297,11 @@ The `agreement` bench (`benches/agreement.tcl`) runs the modulator deck as it st
 the model from the transistor run's x1 and x2 at cycle 32, with the same input and code,
 the model's noise off because the transistor run has none, each from its own parameter
 simulations. `signoff sim signoff/jarrah_loop.toml agreement --corner tt` gave 0.0000 %FS
-and at ff_cold 0.0481 %FS (the weight of one decision), against 0.5 %FS. It took 284 CPU s
-at tt and 441 s at ff_cold with the machine loaded, over the 5-minute budget, which is
-listed under runtime. `tests/agreement.test` holds design review R7's case.
+and at ff_cold 0.0481 %FS (the weight of one decision), against 0.5 %FS. On commit 1f7b074
+(`-j 1`, load average 1.0 to 2.3) it took 526 CPU s at tt and 705 s at ff_cold, of which
+the whole-circuit transient took 391 and 516 s, over the 5-minute budget, which is listed
+under runtime. The same deck took 198 s at tt in earlier runs on another machine.
+`tests/agreement.test` holds design review R7's case.
 
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate.
