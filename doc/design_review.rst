@@ -73,8 +73,11 @@ First review
        at the window ends, so a model started from reset can miss agreement.
      - serious
      - The model starts at cycle 32 from the transistor run's x1 and x2.
-     - Not covered yet: the model and the agreement bench are not built. The
-       modulator bench already records x1 and x2 for it.
+     - The ``agreement`` bench prints both weighted means and the starting states, and
+       the ``agreement`` row runs at the four corners (0.0481 %FS at most in the CI
+       run of 4ff030e). ``tests/agreement.test`` holds the case: windows of one stream
+       move with the states at their ends, and a model started from the reference
+       states at cycle 32 agrees exactly.
    * - R8
      - A StrongARM left at q = qb = 1 at power-up closes both DAC switches.
      - minor
@@ -133,8 +136,11 @@ Second review
      - serious
      - offset_after_mv is the absolute residual of each sample, and the worst sample
        is the largest magnitude.
-     - Not built yet: the trim bench is listed in ``signoff/pending`` with this rule
-       and a test with a large negative offset.
+     - The trim bench prints offset_after_mv as the magnitude, with
+       offset_after_signed_mv beside it, and ``tests/trim.test`` requires a large
+       negative residual to give a large positive figure and the worst sample to be
+       the largest magnitude. The ``offset_after_trim`` row over 160 samples gave at
+       most 0.964 mV in the CI run of 4ff030e.
    * - S4
      - Phase margin was measured in phase 2 only, but in phase 1 Cs1 and the trim
        bank leave the summing node and the loop is faster.

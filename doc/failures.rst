@@ -741,3 +741,17 @@ standard errors, so it did not enter. Run by hand with the bench's procedures, t
 noiseless model at -6 dBFS gave 84.6 dB without the term, 87.1 and 84.6 dB with -5e-4
 and +5e-4, and 55.3 dB with -0.08.
 
+
+CI over 30 minutes on this machine
+----------------------------------
+
+The CI run of 4ff030e (``.ci/run`` on a clean clone, empty HOME, 8 cores, no other jobs)
+passed, with both configurations at SIGNOFF PASS, in 3638 s. The CI run of 612046f had
+taken 1492 s on another machine. Here the same decks run about 2.5 times slower: the
+modulator bench at tt took 476 CPU s against 186 s, and a trim sample at tt 55.5 CPU s on
+average in the CI run against 16.1 s. The specification phase of ``signoff run
+signoff/jarrah_loop.toml`` alone took 2881 s, and its longest single runs were the
+whole-circuit transients (the agreement bench at ff_cold 758 CPU s, trim_path at tt
+about 15 minutes). No change that keeps the numerics was found to cut the whole-circuit
+run (Where the whole-circuit transient spends its time), so the run time stays open in
+``signoff/pending``.
