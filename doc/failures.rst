@@ -752,6 +752,6 @@ modulator bench at tt took 476 CPU s against 186 s, and a trim sample at tt 55.5
 average in the CI run against 16.1 s. The specification phase of ``signoff run
 signoff/jarrah_loop.toml`` alone took 2881 s, and its longest single runs were the
 whole-circuit transients (the agreement bench at ff_cold 758 CPU s, trim_path at tt
-about 15 minutes). No change that keeps the numerics was found to cut the whole-circuit
+14.9 minutes from start to end, for its two runs). No change that keeps the numerics was found to cut the whole-circuit
 run (Where the whole-circuit transient spends its time), so the run time stays open in
 ``signoff/pending``.
