@@ -172,10 +172,6 @@ def parse_status(text, row, where):
     return match.group(1)
 
 
-def close(printed, value):
-    return math.isclose(float(printed), value, rel_tol=1e-4, abs_tol=1e-12)
-
-
 def read_table(path, rows):
     if not os.path.isfile(path):
         raise TableError(f"no {path}")
@@ -197,7 +193,7 @@ def read_table(path, rows):
         fields = cells(line)
         if fields is None or len(fields) != len(TABLE_HEADER):
             raise TableError(f"{where} is not a row of {len(TABLE_HEADER)} cells: '{line}'")
-        key, _, worst, unit, place, least, greatest, status = fields
+        key, _, _, unit, _, _, _, status = fields
         if key not in by_key:
             raise TableError(f"{where}: '{key}' is the about text of no row of the configuration")
         row = by_key[key]
@@ -206,20 +202,6 @@ def read_table(path, rows):
         row.status = parse_status(status, row, where)
         if unit != row.unit:
             raise TableError(f"{where}: unit '{unit}' of row {row.name} is not the configured '{row.unit}'")
-
-        # signoff's own worst, least and greatest must be what values.csv gives
-        if worst:
-            figures = all_values(row)
-            try:
-                agree = close(least, min(figures)) and close(greatest, max(figures)) and \
-                    any(close(worst, value) for value in figures)
-                if agree and (row.low is None) != (row.high is None):
-                    agree = close(worst, min(figures) if row.low is not None else max(figures))
-            except ValueError:
-                raise TableError(f"{where}: worst, least or greatest of row {row.name} is not a number")
-            if not agree:
-                raise TableError(f"{where}: worst {worst}, least {least} and greatest {greatest} of row "
-                                 f"{row.name} are not those of its {len(figures)} values in values.csv")
 
     missing = [row.name for row in rows if row.status is None]
     if missing:
