@@ -1,9 +1,9 @@
-# Agreement bench: the whole circuit as the modulator bench runs it, and the model from
-# the transistor states at cycle 32 with the same input and code
+# Modulator bench: the whole circuit from a supply ramp, then the block runs for the
+# model's parameters and the model from the transistor states at cycle 32
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
 
-bench::start agreement
+bench::start modulator
 set dir $bench::dir
 set vdd $bench::vdd
 set tclk $bench::tclk
@@ -23,15 +23,36 @@ foreach name {vdiff cal bit4 bit3 bit2 bit1 bit0} {
     set deck_param($name) $value
 }
 if {$deck_param(cal) != 0} {
-    bench::fail "benches/modulator.sp runs with cal = $deck_param(cal), and the model bench takes its input with cal = 0"
+    bench::fail "benches/modulator.sp runs with cal = $deck_param(cal), and the model runs with cal = 0"
 }
 set code 0
 foreach bit {4 3 2 1 0} {
     set code [expr {2 * $code + ($deck_param(bit$bit) != 0)}]
 }
 
-# whole circuit, with the modulator bench's own deck
-bench::project_deck modulator benches/modulator.sp
+# whole circuit, timed on its own, and its figures from the deck and the post script
+set log [bench::project_deck modulator benches/modulator.sp]
+set transient_cpu [dict get $bench::cpu modulator]
+set circuit_figures {}
+foreach name {power_mw startup_ref_peak_ma} {
+    lappend circuit_figures $name [bench::figure $log $name]
+}
+set env(SIGNOFF_DIR) [file join $dir modulator]
+if {[catch {exec tclsh [file join $root benches modulator_post.tcl]} post]} {
+    bench::fail "the modulator post script failed: $post"
+}
+set env(SIGNOFF_DIR) $dir
+foreach line [split [string trim $post] \n] {
+    if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        bench::fail "the modulator post script printed '$line'"
+    }
+    lappend circuit_figures $name $value
+}
+foreach name {mean_error_pct startup_us x1_peak_v x2_peak_v} {
+    if {![dict exists $circuit_figures $name]} {
+        bench::fail "the modulator post script printed no $name"
+    }
+}
 
 # Starting states, read in phase 1 of cycle 32, after the step that the decision of
 # that cycle sees and before the next one
@@ -96,7 +117,13 @@ puts [format "note: %d of %d decisions differ%s" $differing $count \
 puts [format "note: the model from reset gives %.6f, %.4f %%FS from the transistors" \
     $mean_reset [expr {100.0 * abs($mean_transistors - $mean_reset)}]]
 puts "note: one decision moves the weighted mean by at least 2/4160, 0.048 %FS"
+puts [format "note: the model clips at the design range, %.3f V, and the transistor states peak at %.4f V (x1) and %.4f V (x2) in the window" \
+    [dict get $design range_v] [dict get $circuit_figures x1_peak_v] [dict get $circuit_figures x2_peak_v]]
 bench::cpu_notes
+foreach {name value} $circuit_figures {
+    puts "$name = $value"
+}
+puts [format "transient_cpu_s = %.1f" $transient_cpu]
 puts [format "mean_transistors = %.6f" $mean_transistors]
 puts [format "mean_model = %.6f" $mean_model]
 puts [format "x1_start_v = %.5f" $start(x1)]
