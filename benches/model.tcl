@@ -39,10 +39,30 @@ proc parameter {name value source} {
 parameter noise_rms [expr {$inband_uv * 1e-6 * sqrt($osr)}] \
     "noise bench estimate [format %.2f $inband_uv] uV in band, times sqrt(OSR)"
 
-# The swing deck alone takes longer than this whole bench may at ff_cold, so the clip
-# levels stay at the design range, twice the smaller one-sided swing at ss_cold.
-parameter clip1_v $range_v "design value from the ss_cold swing in tcl/coefficients.txt, not measured at this corner"
-parameter clip2_v $range_v "design value from the ss_cold swing in tcl/coefficients.txt, not measured at this corner"
+# Clip levels: the swing deck with the p outputs moving alone on a coarser grid, which
+# keeps the crossings within a millivolt, and each direction stopped once both OTAs are
+# below 60 dB, as only the first crossing counts. Each is twice the smaller one-sided
+# range, as the design range is, without the x1 common-mode dip that the coefficients
+# subtract, because the dip has passed when the phase ends.
+set sizes {0 0.36 0.4 0.44 0.48 0.52 0.56 0.6 0.64}
+set log [bench::project_deck swing benches/swing.sp [list \
+    "foreach pside 1 0" "foreach pside 1" \
+    "    foreach size 0 0.3 0.32 0.34 0.36 0.38 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64" \
+    "    foreach size $sizes" \
+    "      destroy all" \
+    "      if gain1 < 60 and gain2 < 60\n        destroy all\n        break\n      end\n      destroy all" \
+    {echo "swing_points = 152"} {echo "swing: each direction ends at the first level where both OTAs are below 60 dB"}]]
+if {[catch {measure::swing_limits $log p 60.0} limits]} {
+    bench::fail "swing: $limits"
+}
+set levels [expr {[regexp -all -line {^swing_point ota1 } $log] - 1}]
+foreach ota {ota1 ota2} stage {1 2} {
+    set below [dict get $limits "$ota p below"]
+    set above [dict get $limits "$ota p above"]
+    parameter clip${stage}_v [expr {2.0 * min($below, $above)}] [format \
+        "swing deck at this corner, x%dp moving over %d levels from vcm, 60 dB of gain at %.4f V below and %.4f V above, twice the smaller" \
+        $stage $levels $below $above]
+}
 parameter seed 1 "fixed"
 
 # parameter file
@@ -80,7 +100,7 @@ puts "note: clock to dout against |x2| as decided: [join [lmap pair [lsort -real
     format {%.2f ns at %.3f V} [expr {1e9 * [lindex $pair 0]}] [lindex $pair 1]}] {, }]"
 puts "note: the model's DAC follows the decision at once and dout only carries it out, so the delay law moves dout alone"
 puts "note: the noise is an estimate from kT/C and a held-phase .noise run, as the noise bench says"
-puts "note: msa runs without clipping; the SNDR runs clip at the design swing"
+puts "note: msa runs without clipping; the SNDR runs clip at the measured swing"
 bench::cpu_notes
 puts [format "note: the model runs and spectra took %.1f s" $model_seconds]
 puts [format "a1 = %.6f" $a1]

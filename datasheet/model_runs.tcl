@@ -43,7 +43,7 @@ if {[catch {
     set record [spectrum::read_record [model::run $output [dict merge $settings {amplitude 0.45}] spectrum.txt]]
     set sndr_6 [dict get [spectrum::sndr $record] sndr_db]
 
-    # SNDR against level, clipped at the design swing as in the sndr rows
+    # SNDR against level, clipped at the run's clip levels as in the sndr rows
     set levels {-80 -70 -60 -50 -40 -30 -20 -15 -10 -8 -6 -5 -4 -3 -2 -1 -0.5}
     set sweep [open [file join $output sndr_levels.csv] w]
     puts $sweep "level_dbfs,amplitude_v,sndr_db"

@@ -94,13 +94,24 @@ proc ::bench::simulate {folder title body} {
     return $log
 }
 
-# A project deck run as it stands
-proc ::bench::project_deck {folder path} {
+# A project deck run as it stands, or with whole lines replaced: each old line of the
+# pairs must stand in the deck exactly once
+proc ::bench::project_deck {folder path {replacements {}}} {
     variable root
     set lines [split [string trim [read_text [file join $root $path]]] \n]
+    set changes {}
+    foreach {old new} $replacements {
+        set found [lsearch -all -exact $lines $old]
+        if {[llength $found] != 1} {
+            fail "$path holds the line '$old' [llength $found] times, not once"
+        }
+        lset lines [lindex $found 0] $new
+        lappend changes "'[string trim $old]' as '[regsub -all {\s*\n\s*} [string trim $new] { / }]'"
+    }
+    set how [expr {$changes eq {} ? "as $path" : "$path with [join $changes {, }]"}]
     set body [join [lrange $lines 1 end] \n]
     set body [regsub -line {^\.end\s*$} $body {}]
-    simulate $folder "[lindex $lines 0] (as $path)" $body
+    simulate $folder "[lindex $lines 0] ($how)" $body
 }
 
 proc ::bench::figure {log name} {

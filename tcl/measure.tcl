@@ -288,3 +288,46 @@ proc ::measure::delay_law {pairs} {
     lassign [curve::least_squares $rows $targets] values errors
     return [list {*}$values {*}$errors]
 }
+
+# One-sided output ranges at limit dB of incremental gain from the swing deck's
+# "swing_point OTA PSIDE LEVEL GAIN" lines, for the sides given (p, n or both). Returns
+# a dict from "ota side direction" to the range (V from vcm).
+proc ::measure::swing_limits {text sides limit} {
+    set points {}
+    foreach {line ota side level gain} [regexp -all -inline -line \
+            {^swing_point (ota[12]) ([01]) (\S+) (\S+)$} $text] {
+        if {![string is double -strict $level] || ![string is double -strict $gain]
+                || $level != $level || $gain != $gain} {
+            error "measure: the swing point '$line' is not two numbers"
+        }
+        set side [expr {$side ? "p" : "n"}]
+        if {abs($level) < 1e-3} {
+            # the first point of each sweep sits at vcm and starts both directions
+            foreach direction {above below} {
+                dict lappend points "$ota $side $direction" [list 0.0 $gain]
+            }
+            continue
+        }
+        set direction [expr {$level >= 0 ? "above" : "below"}]
+        dict lappend points "$ota $side $direction" [list [expr {abs($level)}] $gain]
+    }
+    set expected [expr {4 * [llength $sides]}]
+    if {[dict size $points] != $expected} {
+        error "measure: the swing record holds [dict size $points] of the $expected sweeps"
+    }
+    set limits {}
+    foreach ota {ota1 ota2} {
+        foreach direction {below above} {
+            foreach side $sides {
+                if {![dict exists $points "$ota $side $direction"]} {
+                    error "measure: the swing record has no sweep of $ota $side $direction"
+                }
+                # a sweep's point at vcm appears twice (from the up and down runs); keep one
+                set sweep [lsort -real -index 0 -unique [dict get $points "$ota $side $direction"]]
+                dict set limits "$ota $side $direction" [range_limit [lmap point $sweep {lindex $point 0}] \
+                    [lmap point $sweep {lindex $point 1}] $limit]
+            }
+        }
+    }
+    return $limits
+}

@@ -188,4 +188,39 @@ test range-limit-start {a gain already below the limit at vcm fails} -body {
     measure::range_limit {0.0 0.3} {55.0 50.0} 60.0
 } -returnCodes error -match glob -result {*already below*}
 
+# p sweeps of both OTAs, each from vcm down and up, as the swing deck prints them
+set swing_record {
+swing_point ota1 1 0 70.0
+swing_point ota1 1 -0.4 64.0
+swing_point ota1 1 -0.5 56.0
+swing_point ota1 1 0 70.0
+swing_point ota1 1 0.4 62.0
+swing_point ota1 1 0.44 58.0
+swing_point ota2 1 0 70.0
+swing_point ota2 1 -0.5 61.0
+swing_point ota2 1 -0.6 59.0
+swing_point ota2 1 0 70.0
+swing_point ota2 1 0.36 65.0
+swing_point ota2 1 0.4 55.0
+}
+
+test swing-limits-p {each p sweep's 60 dB crossing, the vcm point shared by both directions} {
+    set limits [measure::swing_limits $swing_record p 60.0]
+    lmap key {{ota1 p below} {ota1 p above} {ota2 p below} {ota2 p above}} {
+        format %.3f [dict get $limits $key]
+    }
+} {0.450 0.420 0.550 0.380}
+
+test swing-limits-missing-side {a record without the n sweeps fails when both sides are asked for} -body {
+    measure::swing_limits $swing_record {p n} 60.0
+} -returnCodes error -match glob -result {*holds 4 of the 8 sweeps*}
+
+test swing-limits-garbled {a gain that is no number fails} -body {
+    measure::swing_limits [string map {{0.44 58.0} {0.44 5B.0}} $swing_record] p 60.0
+} -returnCodes error -match glob -result {*is not two numbers*}
+
+test swing-limits-nan {a gain that ngspice printed as nan fails} -body {
+    measure::swing_limits [string map {{0.44 58.0} {0.44 nan}} $swing_record] p 60.0
+} -returnCodes error -match glob -result {*is not two numbers*}
+
 cleanupTests
