@@ -44,11 +44,18 @@ extracted: layout
 png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/integrator1.gds doc/integrator1_layout.png
 
+# The configurations run side by side, each with its own log, printed in turn
 signoff: extracted
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config; \
-	done
+	    cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
