@@ -73,9 +73,10 @@ First review
        at the window ends, so a model started from reset can miss agreement.
      - serious
      - The model starts at cycle 32 from the transistor run's x1 and x2.
-     - The ``agreement`` bench prints both weighted means and the starting states, and
-       the ``agreement`` row runs at the four corners (0.0481 %FS at most in the CI
-       run of 4ff030e). ``tests/agreement.test`` holds the case: windows of one stream
+     - The ``modulator`` bench prints both weighted means and the starting states
+       beside its whole-circuit figures, and the ``agreement`` row runs at the four
+       corners (0.0481 %FS at most in the CI run of 4ff030e, from the separate
+       agreement bench of that commit). ``tests/agreement.test`` holds the case: windows of one stream
        move with the states at their ends, and a model started from the reference
        states at cycle 32 agrees exactly.
    * - R8

@@ -755,3 +755,19 @@ whole-circuit transients (the agreement bench at ff_cold 758 CPU s, trim_path at
 14.9 minutes from start to end, for its two runs). No change that keeps the numerics was found to cut the whole-circuit
 run (Where the whole-circuit transient spends its time), so the run time stays open in
 ``signoff/pending``.
+
+
+Clip levels on a coarse swing grid
+----------------------------------
+
+The model bench measures its clip levels with the swing deck at its own corner, with the
+p outputs alone and a coarser grid than the swing bench's, so that the deck fits the
+bench's time. The first grid started 0, 0.4, 0.44 V. At ss_cold OTA2 falls below 60 dB
+between 0.36 and 0.40 V above vcm, so the crossing was interpolated over the whole step
+from vcm and read 0.3901 V against 0.3975 V from the full deck (clip2_v 0.780 V in place
+of 0.795 V). A point at 0.36 V was added, and on commit 44cf14f (``signoff sim
+signoff/jarrah_loop.toml model --corner ss_cold`` and ``--corner ff_cold``, 2026-12-24)
+the clip levels were 0.812 and 0.795 V at ss_cold and 1.041 and 1.055 V at ff_cold,
+within 3 mV of twice the full deck's smaller one-sided ranges. Each direction now stops
+at the first level where both OTAs are below 60 dB, which cut the deck from 52.5 to 33.7
+CPU s at ss_cold. The p and n sides agree within 1 mV at nominal, so one side serves.

@@ -278,7 +278,7 @@ a first integrator whose step follows a polynomial fitted to integrator1 on tran
 an input-referred noise sample a cycle from a seeded generator, the offset and trim steps
 (r(k) = V16 + sum over b of (bit_b(k) - bit_b(16)) s_b), clipping and a clock-to-dout
 delay that grows as |x2| shrinks. The `model` bench (`benches/model.tcl`, with procedures
-shared with the agreement bench in `tcl/bench.tcl` and `tcl/curve.tcl`) runs its block
+shared with the modulator bench in `tcl/bench.tcl` and `tcl/curve.tcl`) runs its block
 simulations at its own corner and prints each parameter with its source before it runs
 the model:
 
@@ -288,13 +288,20 @@ the model:
 | ota2_loop | the project's deck as it stands | leak2 |
 | integrators | both integrators and the comparator, 9 cycles | c1, a2, the reference, the clock-to-dout delays |
 | noise | the project's deck and post script | the noise sample's rms |
+| swing | the project's deck with the p outputs alone on 9 levels a direction, each direction ended at the first level where both OTAs are below 60 dB | the clip levels of x1 and x2 |
 
 The curve terms (x1^2, x1^3, u^2, u^3, u x1 and v x1) enter the model only when the fit
 resolves them to three standard errors. None did at any corner, so the first integrator
 is linear within the fit's resolution (Floor of the curve fit, in `doc/failures.rst`).
 The delay follows t0 + tau ln(1 V / |x2|) where the slope is resolved (tau of 0.59 to
-1.63 ns at ss_hot, ss_cold and ff_cold) and the median otherwise (tt). The clip levels
-stay at the design range, because the swing deck alone takes longer than the bench may.
+1.63 ns at ss_hot, ss_cold and ff_cold) and the median otherwise (tt). Each clip level
+is twice the smaller one-sided range at 60 dB of incremental gain, as the design range is,
+without the x1 common-mode dip, which has passed when the phase ends. At ss_cold
+(`signoff sim signoff/jarrah_loop.toml model --corner ss_cold`, commit 44cf14f,
+2026-12-24) they were 0.812 V for x1 and 0.795 V for x2, against 0.813 V and 0.795 V from
+the swing bench's full deck (`signoff sim signoff/jarrah_loop.toml swing --corner
+ss_cold`, 2026-12-24, 180 CPU s), in 33.7 CPU s. The four rows at ss_cold were those of the
+table below.
 `tcl/spectrum.tcl` measures SNDR, the stable amplitude and the NTF peak, with tests in
 `tests/spectrum.test`, `tests/model.test` and `tests/curve.test`. `signoff sim
 signoff/jarrah_loop.toml model --corner C` on commit 52a5601 (2026-12-23) gave:
@@ -317,14 +324,18 @@ of b36516f on 2026-12-23, before the curve, gave:
 | sndr_m4 (M, stretch), -4 dBFS | at least 81 dB | 83.57 | 83.01 | 83.96 | 83.45 |
 | ntf_peak (X, stretch) | at most 2.2 | 1.994 | 2.017 | 2.019 | 1.971 |
 
-The `agreement` bench (`benches/agreement.tcl`) runs the modulator deck as it stands and
-the model from the transistor run's x1 and x2 at cycle 32, with the same input and code,
-the model's noise off because the transistor run has none, each from its own parameter
-simulations. In the CI run of 4ff030e it gave 0.0481 %FS (the weight of one decision) at
-tt and ss_hot and 0.0000 %FS at ss_cold and ff_cold, against 0.5 %FS. On commit 1f7b074
-(`-j 1`, load average 1.0 to 2.3) it took 526 CPU s at tt and 705 s at ff_cold, of which
-the whole-circuit transient took 391 and 516 s, over the 5-minute budget, which is listed
-under runtime. The same deck took 198 s at tt in earlier runs on another machine.
+The `modulator` bench (`benches/modulator.tcl`) runs the whole-circuit deck
+(`benches/modulator.sp`) once and prints mean_error_pct, power_mw and startup_us from it,
+with the CPU time of that transient alone (`transient_cpu_s`). It then runs its own block
+simulations for the model's parameters, as the model bench does, and the model from the
+transistor run's x1 and x2 at cycle 32 with the same input and code, the model's noise
+off because the transistor run has none, and prints both weighted means, the starting
+states and agreement_pct. At tt (`signoff sim signoff/jarrah_loop.toml modulator
+--corner tt`, the bench of 815c99e, 2026-12-24, with other runs on the machine) it gave
+a mean error of 0.1763 %FS and an agreement of 0.0481 %FS (the weight of one decision),
+as the modulator and agreement benches gave separately in the CI run of 4ff030e. The
+transient took 269 CPU s and the whole bench 358 s, where the two benches had run the
+same deck twice.
 `tests/agreement.test` holds design review R7's case.
 
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
@@ -342,7 +353,7 @@ signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pendin
 | Command | What it runs |
 |---|---|
 | `make` | the modulator bench at tt, with its figures |
-| `make test` | the Tcl tests, the DC-path stop test, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | the Tcl tests, the DC-path stop test, `signoff run` on every configuration in `signoff/` side by side (logs in `build/`, printed in turn), and prints `signoff/pending` |
 | `make layout` | draws integrator1 into `build/layout/` |
 | `make extracted` | extracts integrator1 (`signoff extract`) and merges its parallel fingers into `build/merged/` |
 | `make crossings` | each block's shortest bench at the four crossing corners, outside CI (`doc/crossings.rst`) |
