@@ -771,3 +771,21 @@ the clip levels were 0.812 and 0.795 V at ss_cold and 1.041 and 1.055 V at ff_co
 within 3 mV of twice the full deck's smaller one-sided ranges. Each direction now stops
 at the first level where both OTAs are below 60 dB, which cut the deck from 52.5 to 33.7
 CPU s at ss_cold. The p and n sides agree within 1 mV at nominal, so one side serves.
+
+
+Settle bench from an operating point
+------------------------------------
+
+The settle bench lets 24 cycles of -1 decisions pass before its step, which took 86 CPU s
+at tt. A version started from an operating point, with the 1 GH paths of the trim
+bench's circuit holding the summing nodes, each cmc and integrator2's boost capacitors,
+and the step after two cycles, took 19 CPU s at tt (``signoff sim
+signoff/jarrah_loop.toml settle --corner tt`` on ce70074 with the edit, 2026-12-24) and
+gave 43.9 ns against 46.2 ns. It was not kept. At ff_cold x1's common mode was still
+21 mV from vcm at the step, where the deck's own guard allows 20 mV, and at ss_cold and
+ff_cold with the default solver the transient did not start (time step too small at the
+first point). The operating point puts each output common mode at vcm, but the
+switched-capacitor common-mode loop settles elsewhere in a few cycles, so the start is
+not the steady state, and the 2.3 ns shorter settling at tt and ss_cold comes from
+that start. A single trim_path transient with the code switched at cycle 160 was also
+drafted; it simulates the same 320 cycles as the two runs and was not finished or run.
