@@ -39,12 +39,12 @@ proc parameter {name value source} {
 parameter noise_rms [expr {$inband_uv * 1e-6 * sqrt($osr)}] \
     "noise bench estimate [format %.2f $inband_uv] uV in band, times sqrt(OSR)"
 
-# Clip levels: the swing deck with the p outputs moving alone on a coarser grid, which
-# keeps the crossings within a millivolt, and each direction stopped once both OTAs are
-# below 60 dB, as only the first crossing counts. Each is twice the smaller one-sided
+# Clip levels: the swing deck with the p outputs moving alone on a grid of 0.04 V from
+# 0.24 V, because at ss_hot both OTAs fall below 60 dB near 0.29 V, and each direction
+# stopped once both OTAs are below 60 dB, as only the first crossing counts. Each is twice the smaller one-sided
 # range, as the design range is, without the x1 common-mode dip that the coefficients
 # subtract, because the dip has passed when the phase ends.
-set sizes {0 0.36 0.4 0.44 0.48 0.52 0.56 0.6 0.64}
+set sizes {0 0.24 0.28 0.32 0.36 0.4 0.44 0.48 0.52 0.56 0.6 0.64}
 set log [bench::project_deck swing benches/swing.sp [list \
     "foreach pside 1 0" "foreach pside 1" \
     "    foreach size 0 0.3 0.32 0.34 0.36 0.38 0.4 0.42 0.44 0.46 0.48 0.5 0.52 0.54 0.56 0.58 0.6 0.62 0.64" \

@@ -772,6 +772,17 @@ within 3 mV of twice the full deck's smaller one-sided ranges. Each direction no
 at the first level where both OTAs are below 60 dB, which cut the deck from 52.5 to 33.7
 CPU s at ss_cold. The p and n sides agree within 1 mV at nominal, so one side serves.
 
+That grid still started at 0.36 V, and in the CI run of 9ae3a32 the sndr row failed at
+ss_hot with 52.08 dB, which also left the Cd2 fault with nothing to catch. At ss_hot the
+OTAs have only 67.5 and 69.0 dB of gain at vcm, and both were already below 60 dB at
+0.36 V above it, so each crossing was interpolated from vcm and read 0.19 V, and the
+model clipped at 0.387 and 0.378 V. The full swing deck at ss_hot puts the crossings
+above vcm at 0.279 and 0.256 V, itself interpolated from vcm to its first point at 0.3 V.
+The grid now steps by 0.04 V from 0.24 V. ``signoff sim signoff/jarrah_loop.toml model``
+on the change (2026-12-24) gave clip levels of 0.585 and 0.568 V at ss_hot, sndr_db 81.10
+and sndr_m4_db 83.18 there, and the same clip levels and rows as before at tt, ss_cold
+and ff_cold, with the swing deck at 7.9 to 27.4 CPU s.
+
 
 Settle bench from an operating point
 ------------------------------------
