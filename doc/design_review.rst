@@ -75,8 +75,8 @@ First review
      - The model starts at cycle 32 from the transistor run's x1 and x2.
      - The ``modulator`` bench prints both weighted means and the starting states
        beside its whole-circuit figures, and the ``agreement`` row runs at the four
-       corners (0.0481 %FS at most in the CI run of 4ff030e, from the separate
-       agreement bench of that commit). ``tests/agreement.test`` holds the case: windows of one stream
+       corners (0.0481 %FS at most in the CI run of d8022b8, as the separate
+       agreement bench gave in the CI run of 4ff030e). ``tests/agreement.test`` holds the case: windows of one stream
        move with the states at their ends, and a model started from the reference
        states at cycle 32 agrees exactly.
    * - R8
@@ -141,7 +141,7 @@ Second review
        offset_after_signed_mv beside it, and ``tests/trim.test`` requires a large
        negative residual to give a large positive figure and the worst sample to be
        the largest magnitude. The ``offset_after_trim`` row over 160 samples gave at
-       most 0.964 mV in the CI run of 4ff030e.
+       most 0.964 mV in the CI runs of 4ff030e and d8022b8.
    * - S4
      - Phase margin was measured in phase 2 only, but in phase 1 Cs1 and the trim
        bank leave the summing node and the loop is faster.

@@ -756,6 +756,14 @@ whole-circuit transients (the agreement bench at ff_cold 758 CPU s, trim_path at
 run (Where the whole-circuit transient spends its time), so the run time stays open in
 ``signoff/pending``.
 
+The CI run of d8022b8 on 2026-12-24, on the same kind of machine with no other jobs, took
+1020 s of wall time and 5648 CPU s. There the tt whole-circuit transient took 213.1 CPU s
+against 476 s in the run of 4ff030e, so the same decks ran about 2.2 times faster, and
+the CI took 26.5 times that transient's CPU. Merging the agreement bench into the
+modulator bench removed one whole-circuit transient a corner, and the two configurations
+now run side by side. The run time is no longer open, but it depends on the machine by
+that factor, so the ratio to the tt transient is given beside the wall time.
+
 
 Clip levels on a coarse swing grid
 ----------------------------------
