@@ -28,16 +28,23 @@ meas tran pavg avg psup from=$&tstart to=$&tstop
 let power = pavg * 1e3
 echo "power_mw = $&power"
 
-* reference current while the loop starts
+* peak reference current in each of the first 32 cycles
+* The bench splits them at the start-up time, which the post script finds.
 let irefp_abs = abs(i(Vrefp))
 let irefn_abs = abs(i(Vrefn))
-meas tran irefp_peak max irefp_abs from=0 to=5u
-meas tran irefn_peak max irefn_abs from=0 to=5u
-let refpeak = 1e3 * irefp_peak
-if irefn_peak > irefp_peak
-  let refpeak = 1e3 * irefn_peak
+let cycle = 0
+while cycle < 32
+  let tfrom = cycle * tclk
+  let tto = tfrom + tclk
+  meas tran irefp_peak max irefp_abs from=$&tfrom to=$&tto
+  meas tran irefn_peak max irefn_abs from=$&tfrom to=$&tto
+  let refpeak = 1e3 * irefp_peak
+  if irefn_peak > irefp_peak
+    let refpeak = 1e3 * irefn_peak
+  end
+  echo "ref_peak_cycle $&cycle $&refpeak"
+  let cycle = cycle + 1
 end
-echo "startup_ref_peak_ma = $&refpeak"
 
 linearize v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm)
 set wr_singlescale

@@ -33,9 +33,10 @@ foreach bit {4 3 2 1 0} {
 # whole circuit, timed on its own, and its figures from the deck and the post script
 set log [bench::project_deck modulator benches/modulator.sp]
 set transient_cpu [dict get $bench::cpu modulator]
-set circuit_figures {}
-foreach name {power_mw startup_ref_peak_ma} {
-    lappend circuit_figures $name [bench::figure $log $name]
+set circuit_figures [list power_mw [bench::figure $log power_mw]]
+set ref_peaks [regexp -all -inline -line {^ref_peak_cycle (\d+) (\S+)$} $log]
+if {[llength $ref_peaks] != 96} {
+    bench::fail "benches/modulator.sp printed [expr {[llength $ref_peaks] / 3}] of the 32 cycles' reference peaks"
 }
 set env(SIGNOFF_DIR) [file join $dir modulator]
 if {[catch {exec tclsh [file join $root benches modulator_post.tcl]} post]} {
@@ -53,6 +54,27 @@ foreach name {mean_error_pct startup_us x1_peak_v x2_peak_v} {
         bench::fail "the modulator post script printed no $name"
     }
 }
+
+# reference peaks: the cycles that start before the start-up time, and the rest of the 32
+set startup_s [expr {1e-6 * [dict get $circuit_figures startup_us]}]
+set startup_peak 0.0
+set settled_peak 0.0
+set settled_cycles 0
+foreach {line cycle peak} $ref_peaks {
+    if {![string is double -strict $peak] || $peak != $peak} {
+        bench::fail "benches/modulator.sp printed '$line'"
+    }
+    if {$cycle * $tclk < $startup_s} {
+        set startup_peak [expr {max($startup_peak, $peak)}]
+    } else {
+        set settled_peak [expr {max($settled_peak, $peak)}]
+        incr settled_cycles
+    }
+}
+if {$settled_cycles == 0} {
+    bench::fail "start-up took all 32 cycles, so no settled reference peak was seen"
+}
+lappend circuit_figures startup_ref_peak_ma $startup_peak settled_ref_peak_ma $settled_peak
 
 # Starting states, read in phase 1 of cycle 32, after the step that the decision of
 # that cycle sees and before the next one
@@ -117,6 +139,8 @@ puts [format "note: %d of %d decisions differ%s" $differing $count \
 puts [format "note: the model from reset gives %.6f, %.4f %%FS from the transistors" \
     $mean_reset [expr {100.0 * abs($mean_transistors - $mean_reset)}]]
 puts "note: one decision moves the weighted mean by at least 2/4160, 0.048 %FS"
+puts [format "note: startup_ref_peak_ma is the largest reference current in the cycles that start before %.3f us, settled_ref_peak_ma in the rest of the first 32 (%d cycles)" \
+    [dict get $circuit_figures startup_us] $settled_cycles]
 puts [format "note: the model clips at the design range, %.3f V, and the transistor states peak at %.4f V (x1) and %.4f V (x2) in the window" \
     [dict get $design range_v] [dict get $circuit_figures x1_peak_v] [dict get $circuit_figures x2_peak_v]]
 bench::cpu_notes
