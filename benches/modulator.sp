@@ -2,6 +2,7 @@ jarrah-loop modulator: 0.3 V DC at code 16 from a supply ramp
 
 .param vdiff = 0.3
 .param cal = 0
+.param cal_end = 1
 .param bit4 = 1
 .param bit3 = 0
 .param bit2 = 0

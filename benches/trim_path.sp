@@ -6,6 +6,7 @@ jarrah-loop trim_path: cal short at codes 0 and 31 through swdrive
 * edge after cycle 95, as startup_cal would change it.
 .param vdiff = 0.3
 .param cal = 1
+.param cal_end = 1
 .param bit4 = 0
 .param bit3 = 0
 .param bit2 = 0

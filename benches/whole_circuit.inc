@@ -1,5 +1,6 @@
-* whole-circuit stimulus shared by the modulator and trim path benches
-* expects .param vdiff (input, V differential), cal (0 or 1) and bit4 .. bit0
+* whole-circuit stimulus shared by the modulator, trim path and stress benches
+* expects .param vdiff (input, V differential), cal (0 or 1), cal_end (time at which
+* cal falls to 0) and bit4 .. bit0
 .param tclk = 195.3125n
 .param tramp = 1u
 
@@ -34,7 +35,7 @@ Vt1 t1_src 0 PWL(0 0 {tramp} {vdd*bit1})
 Rt1 t1_src trim1 1k
 Vt0 t0_src 0 PWL(0 0 {tramp} {vdd*bit0})
 Rt0 t0_src trim0 1k
-Vcal cal_src 0 PWL(0 0 {tramp} {vdd*cal})
+Vcal cal_src 0 PWL(0 0 {tramp} {vdd*cal} {cal_end} {vdd*cal} {cal_end + 1n} 0)
 Rcal cal_src cal 1k
 
 Xdut vinp vinn refp refn clk ibias trim4 trim3 trim2 trim1 trim0 cal dout vdd 0 jarrah_loop

@@ -370,6 +370,66 @@ most 0.0481 %FS over the four corners, and transients of 212.5 to 275.3 CPU s.
 The ideal loop gives an NTF with poles at 0.366 +/- j0.366 and a gain of 2 at half the
 sample rate.
 
+### Stress bench
+
+The stress bench (`benches/stress.sp`) holds every device of the whole circuit to the
+kit's operating limits for 1.8 V devices (SkyWater SKY130 PDK documentation, Device
+Details, 1.8 V NMOS and PMOS FETs) at ff_cold, where the supply is 1.89 V. It starts from
+the supply ramp with cal = 1 at code 16, as the start-up logic does, releases cal at the
+falling clock edge that ends cycle 10, and then holds the input at full scale (vinp
+1.35 V, vinn 0.45 V) for 10 more cycles. ngspice writes every node at its own time points
+to an ascii rawfile, with no linearization, because the peaks on the boosted nodes last
+about 0.3 ns.
+
+The post script (`benches/stress_post.tcl`, with its procedures in `tcl/stress.tcl` and
+tests in `tests/stress.test`) flattens the netlist of the run (the deck, its includes and
+`cells.spice` with the extracted integrator1) into its MOSFETs and reads each device's
+four terminals from the record. The source is the lower channel terminal of an NMOS and
+the higher of a PMOS at each instant, and the body is the fourth terminal. A node with no
+vector, a value that is not a number or a record shorter than its header stops the
+bench, and so does a MOSFET whose body nodes ngspice wrote but which the netlist reading
+missed. The bench prints each kind's worst |Vds|, |Vgs|, |Vgd| and Vbs of each sign, with
+the device and the time in a note, and the worst over each polarity for the rows:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| nmos_terminal_stress | at most 1.95 V | 6.976 | comparator tail (Mtail, Vds) |
+| pmos_terminal_stress | at most 1.95 V | 2.466 | clockgen NOR series device (Vgd) |
+| nmos_body_forward | at most 0.3 V | 0.542 | swdrive series node below ground |
+| nmos_body_reverse | at least -1.95 V | -2.220 | integrator2's bootsw, Mcas1 |
+| pmos_body_forward | at least -0.1 V | -0.924 | integrator2's bootsw, Mtop in the supply ramp |
+| pmos_body_reverse | at most 1.95 V | 2.042 | clockgen transmission gate |
+
+| Kind | Devices | \|Vds\| (V) | \|Vgs\| (V) | \|Vgd\| (V) | Highest Vbs (V) | Lowest Vbs (V) |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 271 | 6.976 | 2.324 | 5.113 | 0.542 | -2.220 |
+| nfet_01v8_lvt | 22 | 4.932 | 1.621 | 6.263 | 0.509 | -2.052 |
+| pfet_01v8 | 144 | 2.384 | 2.308 | 2.466 | 2.042 | -0.924 |
+| pfet_01v8_lvt | 52 | 1.392 | 1.482 | 1.591 | 1.472 | -0.031 |
+
+These figures come from `signoff sim signoff/jarrah_loop.toml stress --corner ff_cold`
+on the change from 0cf306b (2026-12-24), and every row misses. Counted from the same
+record with the bench's procedures, 220 of the 489 MOSFETs break at least one limit. The
+comparator's single l = 12 tail puts 6.98 V on its tail node. In the bootstrapped
+switches Mcas1 sees up to 2.08 V of Vgs and Mgt 2.08 V of Vds (the drawn switches of
+integrator1), Mcas1 in integrator2's switches sits up to 2.22 V below its grounded
+p-well, and the top plate falls 0.60 to 0.64 V below vdd at the switching edges of
+integrator1 and 0.92 V in integrator2 during the supply ramp. Inner nodes of clockgen,
+swdrive and the comparator overshoot the rails at their edges, by up to 0.2 V in the
+clock chains and 0.5 V in the comparator, so many plain gates exceed 1.95 V by tens of
+millivolts. The same deck run by hand with `method=gear` gave row figures within 0.13 V
+of these (pmos_terminal_v 2.339 V) with every verdict the same, and 149 devices over a
+limit, so the misses are not an artifact of the trapezoidal rule.
+
+At full scale the DAC cancels the input whenever the bitstream is high, so x1 peaks at
+0.505 V differential and then holds near 0.47 V, while x2 climbs by about 26 mV a cycle
+and reaches 0.397 V by the end of the run, short of their clip levels. The same deck run by hand for 40 cycles took x2 to
+0.936 V and raised the comparator's figures (nmos_terminal_v 7.27 V), Mcas1's Vbs to
+-2.229 V and the pfet_01v8_lvt |Vgd| to 1.69 V, with every row's verdict the same. The
+20-cycle bench takes 37 to 47 CPU s (about 25 s for the transient and 11 s for the post
+script, which reads a 133 MB record). The 40-cycle run took 53 s for the transient and
+25 s for the post script.
+
 ## Tools
 
 The project needs ngspice, Magic, the sky130A kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU
