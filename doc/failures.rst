@@ -808,3 +808,57 @@ switched-capacitor common-mode loop settles elsewhere in a few cycles, so the st
 not the steady state, and the 2.3 ns shorter settling at tt and ss_cold comes from
 that start. A single trim_path transient with the code switched at cycle 160 was also
 drafted; it simulates the same 320 cycles as the two runs and was not finished or run.
+
+MIM mismatch on the merged netlist
+----------------------------------
+
+``layout/merge_fingers.tcl`` wrote each merged MIM line with m and mf set to the unit
+count. The kit's cap_mim_m3_1 takes only w, l and mult, divides its mismatch by
+sqrt(w l mult) and drops mf without a warning, so every merged array drew the mismatch of
+a single unit (Ci1's 106 units at ten times their sigma, Cs1 at 4.5 times). Every merged
+line now carries mult beside m, as the MOSFET lines already did. ``tests/merge.test``
+checks it in four short ngspice runs with the kit's mismatch switch on and seeds 1 to 4,
+each holding 25 copies of a 16-unit array of 4.85 um units written three ways. Over the
+100 draws the separate units spread by 0.026 % of their value and the merged line by
+0.022 %, while the same line with m and mf spreads by 0.092 %, the sigma of one unit. The
+trim bench was not rerun over mismatch samples on this change.
+
+Clock coupling to the Cs1 top plates
+------------------------------------
+
+On the drawing of 0cf306b the nominal offset at code 16 was 1.43 mV at tt, of which
+0.5 mV is the code's own half step. The extraction put 0.497 fF between p1 and tsp but
+0.042 fF between p1 and tsn. Cs1's top plate floats from the fall of p1 to the rise of
+p2, so the falling edge of p1 leaves a charge on the P side alone. The p1 spine lies one
+pitch from the vcmi spine and three from tsp, but the vcmi spine stopped 21 um below the
+top of the p1 spine, and there p1 faced tsp with nothing between them. The vcmi spine now
+runs the whole length of the p1 spine. The extraction then gives 0.043 fF from p1 to tsp
+and 0.042 fF to tsn, and ``signoff sim signoff/jarrah_loop.toml trim_steps --corner tt``
+(on the change, 2026-12-24) gives an offset at code 16 of 0.714 mV against 1.426 mV. The
+bit 0 step fell from 0.994 to 0.967 mV over the same change, which took the weight error
+from 2.03 to 3.72 %, and that is not traced. With the boost capacitors below as well, the
+bench gives 0.725 mV and 3.93 %.
+
+Boost capacitors away from their switches
+-----------------------------------------
+
+The boost capacitors of integrator1's four bootstrapped switches sat in a row under the
+capacitor array, more than 200 um from their switches at the bottom of the transistor rows,
+and each switch's top plate, gate and bottom plate reached them through the corridor and
+the array's channels. The extraction put 61 to 82 fF on the top plates (xinp_top to
+xcaln_top) and 22 to 38 fF on the switch gates, against a boost capacitor of 102 fF, so
+the gate lost about a third of its boost. With the capacitor at w = l = 10 um and the
+same placement, it gave 66 to 87 fF and 22 to 38 fF.
+
+Each bootstrapped switch now has a row of its own, with its boost capacitor at the row's
+end. The switch's own nets (top, gate, bot and pg) climb on short spines between the row
+and the capacitor, and the devices on the capacitor's plates and on the switch gate sit
+nearest it. The script still takes the devices and the capacitor from ``cells/bootsw.spice``
+and sizes the block from them. With the capacitor at w = l = 10 um the extraction
+(``make extracted`` on the change, 2026-12-24) holds 26.0 fF on each top plate, 11.1 fF of
+it the capacitor's own fringe to its bottom plate, and 13.8 fF on each gate, alike on all
+four switches. The switches' nets left the corridor, so the cell went from 488.0 by
+312.7 um to 475.2 by 302.9 um. On this drawing ``signoff run signoff/integrator1.toml``
+(on the change, 2026-12-24) ends in SIGNOFF PASS, DRC clean in Magic and KLayout, LVS
+matched, with settling of 46.0 ns at tt, 64.7 at ss_hot, 56.6 at ss_cold and 44.0 at
+ff_cold, and the Cs1 plate swap caught by lvs.

@@ -320,7 +320,6 @@ proc single_row {names} {
     return $row
 }
 lappend cap_rows [single_row {xota/xccmcup xcmfb/xccp xcmfb/xccn xcmfb/xcrp xcmfb/xcrn}]
-lappend cap_rows [single_row {xinp/xcb xinn/xcb xcalp/xcb xcaln/xcb}]
 
 # ---------------------------------------------------------------- rows of transistors
 
@@ -358,11 +357,79 @@ set trim_switches {}
 foreach name [lsort [dict keys $devices xmi*]] { lappend trim_switches [list $name 1] }
 # the trim switches sit level with the trim units, to keep the inner-plate spines short
 set transistor_rows [linsert $transistor_rows 7 $trim_switches]
-foreach pair {{xinp xinn} {xcalp xcaln}} {
-    set row {}
-    foreach switch $pair {
-        foreach name [lsort [dict keys $devices $switch/xm*]] { lappend row [list $name 1] }
+
+# Bootstrapped switches, one row each, with the boost capacitor at the row's end. The
+# top plate and the switch gate carry the boost, and every fF on them takes a share
+# of it, so the devices on the capacitor's plates and on the switch gate go nearest
+# the capacitor, and the switch's own nets get short spines of their own there.
+set boost_rows [dict create]
+set local_owner [dict create]
+foreach words [dict get $subckts integrator1 lines] {
+    set switch [lindex $words 0]
+    if {[lindex $words end] ne "bootsw"} continue
+    set capacitors {}
+    set transistors {}
+    foreach name [lsort [dict keys $devices $switch/*]] {
+        set device [dict get $devices $name]
+        foreach net [dict get $device nets] {
+            if {[string match $switch/* $net]} { dict set local_owner $net $switch }
+        }
+        if {[string match *cap_mim* [dict get $device model]]} {
+            lappend capacitors $name
+        } else {
+            lappend transistors $name
+        }
     }
+    if {![llength $capacitors]} { error "$switch has no boost capacitor" }
+
+    # the boosted nets: the capacitor's plates and the gate of the device that
+    # passes the signal, whose drain and source both leave the switch
+    set boosted {}
+    foreach name $capacitors { lappend boosted {*}[dict get $devices $name nets] }
+    foreach name $transistors {
+        lassign [dict get $devices $name nets] drain gate source
+        if {![string match $switch/* $drain] && ![string match $switch/* $source]
+                && [string match $switch/* $gate]} {
+            lappend boosted $gate
+        }
+    }
+    set ranked {}
+    foreach name $transistors {
+        set weight 0
+        foreach net [lrange [dict get $devices $name nets] 0 2] {
+            if {$net in $boosted} {
+                incr weight 2
+            } elseif {[string match $switch/* $net]} {
+                incr weight
+            }
+        }
+        lappend ranked [list $name $weight]
+    }
+    set row {}
+    foreach entry [lsort -integer -index 1 $ranked] { lappend row [list [lindex $entry 0] 1] }
+
+    # the capacitors side by side under their plate tracks, top plates on the lower ones
+    set height 0
+    set bottoms {}
+    set tops {}
+    foreach name $capacitors {
+        set params [dict get $devices $name params]
+        set cell [capacitor [dict get $params w] [dict get $params l]]
+        lassign [dict get $cells $cell bbox] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+        lassign [dict get $devices $name nets] top_net bottom_net
+        lappend tops $top_net
+        lappend bottoms $bottom_net
+    }
+    set plate_tracks {}
+    foreach net [concat $bottoms $tops] {
+        if {$net ni $plate_tracks} { lappend plate_tracks $net }
+    }
+    set plate_tracks [concat [lsearch -all -inline -not -exact $plate_tracks [lindex $tops 0]] \
+                          [lindex $tops 0]]
+    dict set boost_rows [llength $transistor_rows] [dict create switch $switch \
+        capacitors $capacitors boosted [lsort -unique $boosted] tracks $plate_tracks \
+        height $height]
     lappend transistor_rows $row
 }
 
@@ -598,10 +665,25 @@ dict for {key nets} $channel_tracks {
 set y 0
 set row_tops {}
 set channel_y [dict create]
+set boost_floor ""
 for {set channel 0} {$channel < $transistor_channels} {incr channel} {
     set ty [expr {$y - $margin - 0.15}]
     foreach side {down up} {
         set key [list t $channel $side]
+
+        # A boost capacitor's plate tracks start level with its row's first gate track,
+        # and the row moves down until they clear the capacitor of the row above.
+        if {$side eq "up" && [dict exists $boost_rows $channel]} {
+            if {$boost_floor ne ""} {
+                set ty [expr {min($ty, $boost_floor - $plate_margin - 0.2)}]
+            }
+            set boost [dict get $boost_rows $channel]
+            set count [llength [dict get $boost tracks]]
+            set plates_top [expr {$ty - ($count - 1) * $cap_track_pitch - 0.2 - $plate_margin}]
+            dict set boost_rows $channel first_track $ty
+            dict set boost_rows $channel plates_top $plates_top
+            set boost_floor [expr {$plates_top - [dict get $boost height]}]
+        }
         if {[dict exists $channel_tracks $key]} {
             foreach net [dict get $channel_tracks $key] {
                 dict set channel_y [list t $channel $side $net] $ty
@@ -637,10 +719,15 @@ foreach entry $cap_layout {
         if {$net ne "shield"} { dict lappend seen $net [list c $top] }
     }
 }
+dict for {row boost} $boost_rows {
+    foreach name [dict get $boost capacitors] {
+        foreach net [dict get $devices $name nets] { dict lappend seen $net [list b $row] }
+    }
+}
 set labelled [concat [dict get $subckts integrator1 ports] {sump sumn xota/cmc xota/cmref}]
 set spines {x1p vdd sump vss sumn ib x1n toa tob}
 foreach net [lsort [dict keys $seen]] {
-    if {$net in $spines} continue
+    if {$net in $spines || [dict exists $local_owner $net]} continue
     if {[llength [dict get $seen $net]] > 1 || $net in $labelled} { lappend spines $net }
 }
 foreach net $labelled {
@@ -668,6 +755,34 @@ foreach net $spines {
     incr index
 }
 set transistor_left [expr {$corridor_left + [llength $spines] * $spine_pitch + 3.0}]
+
+# Each switch's own spines lie right of its row and both neighbours, boosted nets last.
+# Every switch starts them at the same x, so that the four are drawn alike.
+set edge 0
+dict for {row boost} $boost_rows {
+    foreach index [list [expr {$row - 1}] $row [expr {$row + 1}]] {
+        foreach item [lindex $transistor_layout $index] {
+            lassign $item cell x
+            lassign [dict get $cells $cell bbox] x1 y1 x2 y2
+            set edge [expr {max($edge, $transistor_left + $x + $x2)}]
+        }
+    }
+}
+dict for {row boost} $boost_rows {
+    set switch [dict get $boost switch]
+    set x [expr {$edge + 1.5}]
+    set others {}
+    set boosted {}
+    foreach net [lsort [dict keys $seen $switch/*]] {
+        if {[llength [dict get $seen $net]] < 2} continue
+        if {$net in [dict get $boost boosted]} { lappend boosted $net } else { lappend others $net }
+    }
+    foreach net [concat $others $boosted] {
+        dict set spine_x $net $x
+        set x [expr {$x + $spine_pitch}]
+    }
+    dict set boost_rows $row left [expr {$x + 1.0}]
+}
 
 # ---------------------------------------------------------------- drawing
 
@@ -796,12 +911,69 @@ dict for {key ty} $channel_y {
     if {![dict exists $track_extent $track]} continue
     lassign [dict get $track_extent $track] ex1 ex2
     if {[dict exists $spine_x $net]} {
-        set ex1 [dict get $spine_x $net]
-        via1 $ex1 [expr {$ty - 0.13}] [expr {$ty + 0.13}]
-        reach $net $ex1 $ty
+        set sx [dict get $spine_x $net]
+        via1 $sx [expr {$ty - 0.13}] [expr {$ty + 0.13}]
+        reach $net $sx $ty
+        set ex1 [expr {min($ex1, $sx)}]
+        set ex2 [expr {max($ex2, $sx)}]
     }
     rect metal1 [expr {$ex1 - 0.3}] [expr {$ty - 0.15}] [expr {$ex2 + 0.3}] [expr {$ty + 0.15}]
 }
+
+# boost capacitors, with metal4 stubs up to their plate tracks as in the array
+dict for {row boost} $boost_rows {
+    set x [dict get $boost left]
+    set ty [dict get $boost first_track]
+    set tracks [dict create]
+    foreach net [dict get $boost tracks] {
+        dict set tracks $net $ty
+        set ty [expr {$ty - $cap_track_pitch}]
+    }
+    set extent [dict create]
+    foreach name [dict get $boost capacitors] {
+        set device [dict get $devices $name]
+        set cell [capacitor [dict get $device params w] [dict get $device params l]]
+        lassign [dict get $cells $cell bbox] x1 y1 x2 y2
+        set cx [expr {$x - $x1}]
+        set cy [expr {[dict get $boost plates_top] - $y2}]
+        place $cell $cx $cy
+        dict set drawn $name 1
+        set shapes [dict get $cells $cell]
+        lassign [union [dict get $shapes mimcapcontact]] tx1 ty1 tx2 ty2
+        lassign [union [dict get $shapes via3]] bx1 by1 bx2 by2
+        lassign [dict get $device nets] top_net bottom_net
+        foreach {sx sy width net} [list [expr {$cx + ($tx1 + $tx2) / 2}] [expr {$cy + $ty2 - 0.2}] 0.5 $top_net \
+                                       [expr {$cx + ($bx1 + $bx2) / 2}] [expr {$cy + $by2 - 0.2}] 0.4 $bottom_net] {
+            set track_y [dict get $tracks $net]
+            rect metal4 [expr {$sx - $width / 2}] $sy [expr {$sx + $width / 2}] [expr {$track_y + 0.2}]
+            rect via3 [expr {$sx - 0.2}] [expr {$track_y - 0.2}] [expr {$sx + 0.2}] [expr {$track_y + 0.2}]
+            if {[dict exists $extent $net]} {
+                lassign [dict get $extent $net] ex1 ex2
+                dict set extent $net [list [expr {min($ex1, $sx)}] [expr {max($ex2, $sx)}]]
+            } else {
+                dict set extent $net [list $sx $sx]
+            }
+        }
+        set x [expr {$cx + $x2 + 2.0}]
+    }
+    dict for {net track_y} $tracks {
+        if {![dict exists $spine_x $net]} { error "boost capacitor net $net has no spine" }
+        set sx [dict get $spine_x $net]
+        lassign [dict get $extent $net] ex1 ex2
+        rect via2 [expr {$sx - 0.2}] [expr {$track_y - 0.2}] [expr {$sx + 0.2}] [expr {$track_y + 0.2}]
+        reach $net $sx $track_y
+        rect metal3 [expr {min($ex1, $sx) - 0.4}] [expr {$track_y - 0.2}] \
+                    [expr {max($ex2, $sx) + 0.4}] [expr {$track_y + 0.2}]
+    }
+}
+
+# vcmi's spine runs the whole length of p1's, so that p1 faces a quiet net all the way
+# and not the Cs1 top plates one pitch further on. tsp floats from the fall of p1 to
+# the rise of p2, and where vcmi stopped short p1 coupled 0.50 fF to tsp but 0.04 fF
+# to tsn, about 0.7 mV of offset.
+lassign [dict get $spans p1] p1_low p1_high
+lassign [dict get $spans vcmi] vcmi_low vcmi_high
+dict set spans vcmi [list [expr {min($vcmi_low, $p1_low)}] [expr {max($vcmi_high, $p1_high)}]]
 
 # spines and labels
 dict for {net x} $spine_x {

@@ -1,16 +1,12 @@
-# Merges the parallel fingers of Magic's flat extraction of integrator1 into one
-# MOSFET line each, with m and mult set to the finger count, as the schematic
-# writes its matched devices, and the parallel units of each MIM array into one
-# line with m and mf set to the unit count. Wiring capacitors and every other line
-# pass unchanged.
+# Parallel fingers and MIM units of Magic's extraction of integrator1, one line each
 #
 #   tclsh layout/merge_fingers.tcl IN.spice OUT.spice
 #
 # Fingers merge when their gate, bulk, model, w and l agree and their drain and
 # source are the same pair of nets in either order. The junction areas and
 # perimeters are summed and shared out evenly, so the total diode area is kept.
-# MIM units merge when both plates, w and l agree; the kit scales a MIM's
-# mismatch by its mf, as it scales a MOSFET's by mult.
+# MIM units merge when both plates, w and l agree. Wiring capacitors and every other
+# line pass unchanged.
 
 namespace eval merge {}
 
@@ -79,6 +75,11 @@ proc merge::netlist {lines} {
         }
         lappend fingers($key) $values
     }
+    # Every merged line gets mult = N beside m = N. m multiplies the device, and the kit
+    # divides its mismatch by sqrt(l w mult), so the line draws the mismatch of the
+    # whole area once. The kit's cap_mim_m3_1 reads only w, l and mult and drops mf or
+    # any other parameter without a warning, so a MIM line with m alone would carry
+    # one unit's mismatch (Ci1's 106 units at ten times their sigma).
     set result {}
     set count 0
     foreach entry $out {
@@ -90,7 +91,7 @@ proc merge::netlist {lines} {
         if {$kind eq "mim"} {
             lassign $value top bottom model w l
             set n [llength $fingers($value)]
-            lappend result [format "XC%d %s %s %s w=%s l=%s mf=%d m=%d" \
+            lappend result [format "XC%d %s %s %s w=%s l=%s m=%d mult=%d" \
                 $count $top $bottom $model $w $l $n $n]
             incr count
             continue

@@ -66,7 +66,13 @@ climbs onto a metal2 spine in the corridor between the two halves. The ports, su
 cmc and cmref are labelled on their spines. In each trim channel the inner-plate tracks lie
 between two vss tracks, and the p1 spine runs beside vcmi, clear of the inner plates, so
 that bank a and bank b of each bit see the same stray capacitance (Design failures, Bit 0
-step on the extraction). The cell is 488.0 by 312.7 um.
+step on the extraction). The vcmi spine covers the whole length of the p1 spine, so p1
+faces neither Cs1 top plate (Design failures, Clock coupling to the Cs1 top plates).
+Each bootstrapped switch has a row of its own at the bottom, with its boost capacitor at
+the row's end. The switch's own nets climb on short spines between the row and the
+capacitor rather than in the corridor, and the devices on the boosted nets sit nearest
+the capacitor (Design failures, Boost capacitors away from their switches). The cell is
+475.2 by 302.9 um.
 
 `signoff/integrator1.toml` (kind analog) judges the drawing alone: DRC in Magic and
 KLayout, LVS, the capacitance-only extraction and the settling row at the four
@@ -74,7 +80,7 @@ corners. `signoff/jarrah_loop.toml` gives integrator1 its layout, so every bench
 holds it simulates the extraction. Magic writes each finger and each MIM unit as its own
 device (607 transistors and 433 MIM units), which doubled the run time of the whole
 circuit, so `make extracted` merges the parallel fingers and units of Magic's netlist
-into 130 transistor and 25 MIM lines with m, mult and mf set to their counts
+into 130 transistor and 25 MIM lines with m and mult set to their counts
 (`layout/merge_fingers.tcl`, with tests in `tests/merge.test`), and
 `signoff/jarrah_loop.toml` signs off on that netlist by its `extracted` key; signoff
 checks that it matches the schematic. In the extraction the nets inside a subcell are
@@ -173,8 +179,11 @@ most 22.2), as the bench prints it. The whole-circuit transient took 213.1, 212.
 runs 68.3, 61.7, 72.7 and 91.2 CPU s, as the benches print them.
 
 The mean error rose from 0.016 %FS to 0.176 %FS at tt when the trim inner plates were
-shielded: the nominal offset at code 16 moved from 0.22 mV to 1.43 mV (trim_steps), which
-is not traced. The weighted mean holds that offset, and the search removes it.
+shielded: the nominal offset at code 16 moved from 0.22 mV to 1.43 mV (trim_steps). About
+0.7 mV of the rise came from p1's coupling to one Cs1 top plate, and with the coupling evened out
+trim_steps gives 0.725 mV at tt on the change of 2026-12-24 (Design failures, Clock
+coupling to the Cs1 top plates). The weighted mean holds that offset, and the search
+removes it.
 
 The sampled common mode of x1 dips 37 to 57 mV for about 15 ns after phase 2 begins on the
 extraction (71 to 115 mV on the schematic with its wire estimates); its cause is not
