@@ -820,8 +820,32 @@ line now carries mult beside m, as the MOSFET lines already did. ``tests/merge.t
 checks it in four short ngspice runs with the kit's mismatch switch on and seeds 1 to 4,
 each holding 25 copies of a 16-unit array of 4.85 um units written three ways. Over the
 100 draws the separate units spread by 0.026 % of their value and the merged line by
-0.022 %, while the same line with m and mf spreads by 0.092 %, the sigma of one unit. The
-trim bench was not rerun over mismatch samples on this change.
+0.022 %, while the same line with m and mf spreads by 0.092 %, the sigma of one unit.
+
+The trim bench was rerun at tt over its 40 samples on commit 6f97b3d, which also holds the
+two layout changes below (``signoff sim signoff/jarrah_loop.toml trim --corner tt``,
+2026-12-24), against the CI run of d8022b8:
+
+=============================================  ===================  ===================
+Over the 40 samples at tt                      d8022b8              6f97b3d
+=============================================  ===================  ===================
+offset_before_mv, mean and sigma               1.350, 1.417         0.451, 1.415
+offset_before_mv, least and greatest           -1.158, 5.426        -1.926, 3.862
+bit 0 step, mean and sigma                     0.975 mV, 8.1 %      0.970 mV, 6.6 %
+bit 1 step sigma                               8.0 %                7.2 %
+bit 2 step sigma                               5.2 %                4.6 %
+bit 3 step sigma                               0.9 %                0.8 %
+bit 4 step sigma                               1.1 %                0.8 %
+bit 3 against 8 times bit 0                    -19.1 to +17.0 %     -11.1 to +15.6 %
+bit 4 against 16 times bit 0                   -18.2 to +15.8 %     -9.3 to +16.4 %
+offset_after_mv, greatest                      0.923                0.974
+=============================================  ===================  ===================
+
+The offset spread is set by the OTA1 input pair, and the mean moved with the clock
+coupling below. The spread of the small bits fell by about a tenth, but a trim unit of
+about 1.03 um has about 0.4 % of sigma in the kit's model (0.092 % for the 4.85 um unit of
+the merge test, scaled by the side), so the 6.6 % of bit 0 and the errors of bits 3 and 4
+against it still come from elsewhere, which is not traced.
 
 Clock coupling to the Cs1 top plates
 ------------------------------------
