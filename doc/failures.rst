@@ -886,3 +886,46 @@ four switches. The switches' nets left the corridor, so the cell went from 488.0
 (on the change, 2026-12-24) ends in SIGNOFF PASS, DRC clean in Magic and KLayout, LVS
 matched, with settling of 46.0 ns at tt, 64.7 at ss_hot, 56.6 at ss_cold and 44.0 at
 ff_cold, and the Cs1 plate swap caught by lvs.
+
+
+Clock generator and switch drivers past the rails
+-------------------------------------------------
+
+The stress bench at ff_cold (``signoff sim signoff/jarrah_loop.toml stress --corner
+ff_cold`` on 7ee7378, 2026-12-24) found 121 of the 192 MOSFETs of clockgen and swdrive
+over a device limit, counted from its record with the bench's own procedures. We found
+three causes in the record.
+
+Stacked gates left a series node floating, and the edges around it moved it well past a
+rail. In the phase 2 NOR the series node sat between the clock device at vdd and the p1d
+device at the output. When the clock rose that node was cut off from vdd while the
+output fell, and it ended at -0.49 V and held there through phase 1 (2.47 V of Vgd on
+XMPnor2a). In swdrive the comparator's latch flips q and qb within one time step, and the
+two series nodes of the dn NAND3 fell to -0.54 V (NMOS Vbs +0.54 V).
+
+The delay chains used l = 0.5 and l = 0.76 inverters with edges of about 0.2 ns. A long
+device in triode couples half its channel to the node it holds, so every fast input edge
+pushed the held node 0.1 to 0.2 V past its rail before the device could pull it back.
+The transmission gates after the chains passed those dips on (p2's gate node at -0.15 V
+under its vdd well).
+
+Finally the drawn first integrator runs some of these nets side by side. trp2 and trn2
+share 8.4 fF of their 22.5 fF, and p1d and p2d share 7 fF, so the line that switches
+kicks its idle neighbour, which the small output inverters held only weakly (trp2 at
+-0.25 V when trn2 fell).
+
+A redesign of both cells was tried and not kept. clockgen built each phase request
+without a stack, the request device passing the clock itself and a PMOS gated by the
+clock ending the phase on the delay node, and took the non-overlap and the p1d and p2d
+delays from res_high_po and MIM RC sections in place of the long-channel chains, with a
+w = 2/1 driver on every phase output (84 to 50 MOSFETs). swdrive's two DAC selects became
+muxes that drive every node in every state. Phase order and non-overlap held at every
+corner in a timing deck of the two cells with their loads (at least 2 ns at ff_cold). On
+the change (2026-12-24) the stress bench still found 18 of clockgen's 50 MOSFETs over a
+limit (at worst 1.99 V, the p1db driver, not traced) and 53 of swdrive's 116 (the trim
+selects, whose idle line is still kicked by its neighbour, and the cal and input selects,
+which keep their stacked gates). Integrator2's bootstrapped switches reached a lowest
+NMOS Vbs of -3.22 V against -2.22 V, the modulator bench at tt gave a clock-to-dout
+delay of up to 28.5 ns against 11.8 ns, and trim_steps at tt a weight error of 3.30 %
+against 2.03 %. None of the three is traced, so the two cells stay as they were and the
+stress rows that they break stay in ``signoff/pending``.
