@@ -929,3 +929,65 @@ NMOS Vbs of -3.22 V against -2.22 V, the modulator bench at tt gave a clock-to-d
 delay of up to 28.5 ns against 11.8 ns, and trim_steps at tt a weight error of 3.30 %
 against 2.03 %. None of the three is traced, so the two cells stay as they were and the
 stress rows that they break stay in ``signoff/pending``.
+
+Uneven strays around the floating plates
+----------------------------------------
+
+Once p1 faced tsp and tsn alike, the channel under the Cs1 and DAC switches still ran
+vcmi, tsp, tsn, sump and sumn side by side, and the spines of the trim inner plates sat in
+name order. The extraction (``make extracted`` on a86c0c3) gave these strays between the
+two sides of the circuit:
+
+==============================  ===========  ===========
+Coupling                        P side (fF)  N side (fF)
+==============================  ===========  ===========
+tsp or tsn to vcmi              7.96         1.66
+tsp or tsn to the other sum     0.52         3.88
+tsp or tsn to vcm               1.83         0.10
+tia4 or tib4 to vcmi            0.85         10.92
+tia0 or tib0 to tib4 or tia4    0.34         9.06
+bsp or bsn to cmc               7.69         0.16
+==============================  ===========  ===========
+
+The trim selects of one bit ran beside each other over the trim switches (trp_k and trn_k
+sharing 6.3 to 8.9 fF), and p1 ran beside trn0 (5.9 fF). Each bit closes one select while
+the other idles, held only by a small inverter.
+
+The trim_steps bench at tt put bit 0 at 0.964 mV and the weight error at 3.39 % on that
+drawing. We then extracted the drawing of 7ee7378, before the last layout change (with
+today's cells), and ran the bench on it twice: as drawn it gave bit 0 at 0.994 mV and
+2.03 %, and with its 0.50 fF from p1 to tsp set to the 0.04 fF of tsn it gave 0.983 mV and
+1.75 %. Between that drawing and a86c0c3 the couplings of every trim inner plate to toa, tob,
+p1 and the selects stayed within 0.01 fF, so the fall of bit 0 did not come from the trim
+bank. It came with the other changes of the drawing, of which the top plates' strays above
+are the ones that reach the summing nodes. The step is very sensitive to the inner plates,
+though. A first cut of this repair put p1's spine at the corridor's right edge, beside the
+first trim switch, where tia0 took 0.123 fF from p1 and tib0 0.089 fF, and bit 0 rose to
+1.123 mV, with a weight error of 12.2 %.
+
+The halves are now drawn as mirrors. The switch channel runs sump, tsp, vcmi, tsn and sumn
+between two vss shields, and a track and its mirror in one channel span the same length.
+The inner-plate tracks run from bank a's bit 4 to bit 0 and back out through bank b, in
+the array and under the trim switches. The spines sit in mirrored groups with quiet spines
+around them (vtrn, tia4 to tia0, vcm, tib0 to tib4, vtrp, left of the trim selects, and
+refn, tsp, vcmi, tsn, refp, p1 right of them), each pair spanning alike and the quiet
+spines covering the group. Every trim select has a vss shield on each side. On the change
+(``make extracted``, 2026-12-24) tsp and tsn see vcmi at 15.29 and 15.51 fF, the summing
+nodes no longer face the other side's top plate, every inner plate sees p1 at 0.0885 to
+0.0893 fF, trp_k and trn_k share 0.37 to 0.52 fF, and the cell grew from 475.2 by 302.9 um
+to 475.2 by 312.7 um.
+
+======================  =================  =========
+trim_steps at tt        a86c0c3            change
+======================  =================  =========
+offset_code16_mv        0.731              0.503
+bit 0 step (mV)         0.964              1.009
+bit 1 step (mV)         1.993              2.049
+bit 2 step (mV)         3.888              3.981
+bit 3 step (mV)         7.807              7.925
+bit 4 step (mV)         15.835             15.787
+weight_error_pct        3.39               2.17
+======================  =================  =========
+
+Both columns come from ``signoff sim signoff/jarrah_loop.toml trim_steps --corner tt``
+(2026-12-24). Which of the top plates' strays moved bit 0 was not split out.

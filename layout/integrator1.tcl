@@ -451,13 +451,15 @@ set plate_margin 1.4
 # them alike: a trim unit is only 2.8 fF, and stray coupling from toa or tob to an inner
 # plate acts as trim. In a trim channel the inner-plate tracks lie between two vss
 # tracks, the first shielding them from the bottom plates of the row above (Cs1 or the
-# other trim row) and the second from toa and tob.
+# other trim row) and the second from toa and tob. They run from bank a's bit 4 to bit 0
+# and back out through bank b, so that each track has its mirror's neighbours.
 proc cap_channel_nets {row} {
     set nets {}
     foreach item $row {
         foreach net [lrange $item 2 3] { if {$net ni $nets} { lappend nets $net } }
     }
-    set inner [lsort [lsearch -all -inline $nets ti*]]
+    set inner [concat [lsort -decreasing [lsearch -all -inline $nets tia*]] \
+                   [lsort [lsearch -all -inline $nets tib*]]]
     if {[llength $inner]} {
         if {[lsort $nets] ne [lsort [concat $inner vss toa tob]]} { error "trim row with nets $nets" }
         return [concat vss $inner shield toa tob]
@@ -490,7 +492,7 @@ foreach row $cap_rows {
     set ty [expr {$y - $plate_margin - 0.2}]
     foreach net $nets {
         if {$net eq "toa"} { set ty [expr {$ty - 0.8}] }
-        if {$net eq "tia0" && $upper_trim} {
+        if {[string match ti* $net] && $upper_trim} {
             set ty [expr {$ty - 2.4}]
             set upper_trim 0
         }
@@ -627,7 +629,7 @@ foreach placed $transistor_layout {
 set transistor_channels [expr {$row_index + 1}]
 
 # quiet tracks around the trim nets
-# The inner-plate tracks sit together between vss and vcmi, bit 0 in the middle, so that
+# The inner-plate tracks sit together between two vss tracks, bit 0 in the middle, so that
 # neither summing node, an outer plate nor a control line runs beside them. Below the
 # outer-plate switches vss goes last, between toa, tob and the trim controls.
 proc trim_order {nets} {
@@ -642,22 +644,60 @@ proc trim_order {nets} {
         foreach net $nets {
             if {$net ni $inner && $net ni {vss vcmi}} { lappend ordered $net }
         }
-        return [concat $ordered vss $inner vcmi]
+        if {[lsort [lrange $ordered 0 1]] eq {sumn sump}} {
+            set ordered [concat sump shield1 sumn [lrange $ordered 2 end]]
+        }
+        return [concat $ordered vss $inner shield2 vcmi]
     }
     if {"toa" in $nets && "vss" in $nets} {
         set index [lsearch -exact $nets vss]
-        return [concat [lreplace $nets $index $index] vss]
+        set nets [concat [lreplace $nets $index $index] vss]
+    }
+
+    # Cs1 top plates mirrored about vcmi, each beside its own summing node, with a
+    # shield outside each summing node
+    set plates {shield1 sump tsp vcmi tsn sumn shield2}
+    if {[llength [lsearch -all -inline -regexp $nets {^(sump|tsp|vcmi|tsn|sumn)$}]] == 5} {
+        set first [lsearch -regexp $nets {^(sump|tsp|vcmi|tsn|sumn)$}]
+        set rest {}
+        foreach net $nets {
+            if {$net ni $plates} { lappend rest $net }
+        }
+        set nets [linsert $rest $first {*}$plates]
     }
     return $nets
+}
+
+# mirror of a net on the other side of the differential circuit
+proc mirror {net} {
+    foreach {p n} {sump sumn tsp tsn x1p x1n bsp bsn toa tob vtrp vtrn refp refn} {
+        if {$net eq $p} { return $n }
+        if {$net eq $n} { return $p }
+    }
+    if {[regexp {^ti([ab])(\d)$} $net -> bank bit]} {
+        return ti[expr {$bank eq "a" ? "b" : "a"}]$bit
+    }
+    if {[regexp {^tr([pn])(\d)$} $net -> side bit]} {
+        return tr[expr {$side eq "p" ? "n" : "p"}]$bit
+    }
+    return $net
 }
 # p1 goes first above the trim switches, clear of the inner-plate spines, whose tops
 # reach down from the trim rows: p1 swings 1.8 V, so 0.06 fF more from p1 to one bank's
 # inner plate than to the other's moves that bit's step by a fifth of a unit.
+# Every trim select has a shield on each side. One select of a bit pulses while the
+# other idles, held only by a small inverter, and side by side they shared 6 to 9 fF.
 dict for {key nets} $channel_tracks {
     if {[lindex $key 2] eq "down"} { dict set channel_tracks $key [trim_order $nets] }
     if {[lindex $key 2] eq "up" && [lsearch $nets trp*] >= 0 && "p1" in $nets} {
         set index [lsearch -exact $nets p1]
-        dict set channel_tracks $key [linsert [lreplace $nets $index $index] 0 p1]
+        set shielded {}
+        set count 0
+        foreach net [linsert [lreplace $nets $index $index] 0 p1] {
+            if {[llength $shielded]} { lappend shielded shield[incr count] }
+            lappend shielded $net
+        }
+        dict set channel_tracks $key $shielded
     }
 }
 
@@ -711,7 +751,9 @@ set transistor_bottom $y
 # nets seen in more than one channel, or ports, get a spine
 set seen [dict create]
 dict for {key nets} $channel_tracks {
-    foreach net $nets { dict lappend seen $net $key }
+    foreach net $nets {
+        if {![string match shield* $net]} { dict lappend seen $net $key }
+    }
 }
 foreach entry $cap_layout {
     lassign $entry row top tracks
@@ -734,17 +776,29 @@ foreach net $labelled {
     if {$net ni $spines} { lappend spines $net }
 }
 
-# p1 moves right of the trim controls, so that its track above the trim switches never
-# runs beside the inner-plate tracks of the array. Its spine then crosses every
-# inner-plate track below the trim switches once, alike for both banks. It sits beside
-# vcmi, because a long neighbour such as tsn would take a charge from p1 on one side only
-# (11.5 mV of offset when it sat beside tsn).
-set index [lsearch -exact $spines p1]
-set spines [lreplace $spines $index $index]
+# The plates that float between their switches get spines in mirrored groups, each P
+# spine the mirror of its N spine about a quiet middle spine, with quiet spines outside.
+# The inner plates go left of the trim controls, so that their metal3 tracks end before
+# the select tracks begin. The Cs1 top plates and then p1 go right of the trim controls,
+# so that p1's spine crosses every inner-plate track below the trim switches once, alike
+# for both banks. p1 stays off the corridor's right edge, because there it ran beside
+# the first trim switch and gave tia0 0.034 fF more than tib0, which moved the bit 0
+# step by 16 %.
+set guarded {
+    {vtrn {tia4 tia3 tia2 tia1 tia0} vcm {tib0 tib1 tib2 tib3 tib4} vtrp}
+    {refn {tsp} vcmi {tsn} refp}
+}
+set inner [lindex $guarded 0]
+set plates [concat {*}[lindex $guarded 1] p1]
+foreach net [concat {*}$inner $plates] {
+    if {$net ni $spines} { error "no spine for $net" }
+    set index [lsearch -exact $spines $net]
+    set spines [lreplace $spines $index $index]
+}
+set first [lsearch -regexp $spines {^tr[pn]\d}]
+set spines [linsert $spines $first {*}[concat {*}$inner]]
 set last [lindex [lsearch -all -regexp $spines {^tr[pn]\d}] end]
-set index [lsearch -exact $spines vcmi]
-if {$index < $last} { error "vcmi spine left of the trim controls" }
-set spines [linsert $spines [expr {$index + 1}] p1]
+set spines [linsert $spines [expr {$last + 1}] {*}$plates]
 set spine_pitch 0.8
 set cap_width [expr {($columns + 2) * $unit_pitch}]
 set corridor_left [expr {$cap_width + 3.0}]
@@ -824,6 +878,15 @@ foreach entry $cap_layout {
             }
         }
     }
+    # mirrored tracks start alike
+    dict for {net span} $extent {
+        set other [mirror $net]
+        if {$other ne $net && [dict exists $extent $other]} {
+            set left [expr {min([lindex $span 0], [lindex [dict get $extent $other] 0])}]
+            dict set extent $net [lreplace $span 0 0 $left]
+        }
+    }
+
     # the shield spans the row and joins the vss spine
     if {[dict exists $tracks shield]} {
         set left 1e9
@@ -905,11 +968,12 @@ foreach pin $device_pins {
     up_stub $row $gate $gx $pad_foot
 }
 
+# each track runs from its spine to its last stub
+set track_span [dict create]
 dict for {key ty} $channel_y {
     lassign $key region channel side net
-    set track [list $region $channel $side $net]
-    if {![dict exists $track_extent $track]} continue
-    lassign [dict get $track_extent $track] ex1 ex2
+    if {![dict exists $track_extent $key]} continue
+    lassign [dict get $track_extent $key] ex1 ex2
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
         via1 $sx [expr {$ty - 0.13}] [expr {$ty + 0.13}]
@@ -917,6 +981,39 @@ dict for {key ty} $channel_y {
         set ex1 [expr {min($ex1, $sx)}]
         set ex2 [expr {max($ex2, $sx)}]
     }
+    dict set track_span $key [list $ex1 $ex2]
+}
+
+# A track and its mirror in one channel span alike, so that their neighbours
+# couple to both sides over the same length.
+dict for {key span} $track_span {
+    set other [lreplace $key 3 3 [mirror [lindex $key 3]]]
+    if {$other eq $key || ![dict exists $track_span $other]} continue
+    lassign $span x1 x2
+    lassign [dict get $track_span $other] y1 y2
+    dict set track_span $key [list [expr {min($x1, $y1)}] [expr {max($x2, $y2)}]]
+}
+
+# shields span every track of their channel and join the vss spine
+dict for {key ty} $channel_y {
+    lassign $key region channel side net
+    if {![string match shield* $net]} continue
+    set sx [dict get $spine_x vss]
+    set ex1 $sx
+    set ex2 $sx
+    dict for {other span} $track_span {
+        if {[lrange $other 0 2] ne [lrange $key 0 2]} continue
+        set ex1 [expr {min($ex1, [lindex $span 0])}]
+        set ex2 [expr {max($ex2, [lindex $span 1])}]
+    }
+    via1 $sx [expr {$ty - 0.13}] [expr {$ty + 0.13}]
+    reach vss $sx $ty
+    dict set track_span $key [list $ex1 $ex2]
+}
+
+dict for {key span} $track_span {
+    lassign $span ex1 ex2
+    set ty [dict get $channel_y $key]
     rect metal1 [expr {$ex1 - 0.3}] [expr {$ty - 0.15}] [expr {$ex2 + 0.3}] [expr {$ty + 0.15}]
 }
 
@@ -967,13 +1064,29 @@ dict for {row boost} $boost_rows {
     }
 }
 
-# vcmi's spine runs the whole length of p1's, so that p1 faces a quiet net all the way
-# and not the Cs1 top plates one pitch further on. tsp floats from the fall of p1 to
-# the rise of p2, and where vcmi stopped short p1 coupled 0.50 fF to tsp but 0.04 fF
-# to tsn, about 0.7 mV of offset.
-lassign [dict get $spans p1] p1_low p1_high
-lassign [dict get $spans vcmi] vcmi_low vcmi_high
-dict set spans vcmi [list [expr {min($vcmi_low, $p1_low)}] [expr {max($vcmi_high, $p1_high)}]]
+# Mirrored spines span alike, and the quiet spines of their group cover them. refp
+# covers p1 as well, because where a quiet spine stopped short p1 faced tsp alone
+# (0.50 fF against 0.04 fF to tsn, about 0.7 mV of offset).
+proc widen {net low high} {
+    lassign [dict get $::spans $net] y1 y2
+    dict set ::spans $net [list [expr {min($y1, $low)}] [expr {max($y2, $high)}]]
+}
+foreach group $guarded {
+    lassign $group outer_left left middle right outer_right
+    set low 1e9
+    set high -1e9
+    foreach p $left n $right {
+        lassign [dict get $spans $p] y1 y2
+        widen $n $y1 $y2
+        dict set spans $p [dict get $spans $n]
+        lassign [dict get $spans $n] y1 y2
+        set low [expr {min($low, $y1)}]
+        set high [expr {max($high, $y2)}]
+    }
+    foreach net [list $outer_left $middle $outer_right] { widen $net $low $high }
+}
+lassign [dict get $spans p1] y1 y2
+widen refp $y1 $y2
 
 # spines and labels
 dict for {net x} $spine_x {

@@ -63,16 +63,24 @@ alternate P N N P along their rows. A device written with m = N is drawn as N fi
 its own width, so the tail (128 fingers) spans two rows and the sinks four. Each terminal
 drops onto a track in the channel next to its row, and every net that leaves its channel
 climbs onto a metal2 spine in the corridor between the two halves. The ports, sump, sumn,
-cmc and cmref are labelled on their spines. In each trim channel the inner-plate tracks lie
-between two vss tracks, and the p1 spine runs beside vcmi, clear of the inner plates, so
-that bank a and bank b of each bit see the same stray capacitance (Design failures, Bit 0
-step on the extraction). The vcmi spine covers the whole length of the p1 spine, so p1
-faces neither Cs1 top plate (Design failures, Clock coupling to the Cs1 top plates).
-Each bootstrapped switch has a row of its own at the bottom, with its boost capacitor at
-the row's end. The switch's own nets climb on short spines between the row and the
-capacitor rather than in the corridor, and the devices on the boosted nets sit nearest
-the capacitor (Design failures, Boost capacitors away from their switches). The cell is
-475.2 by 302.9 um.
+cmc and cmref are labelled on their spines.
+
+The P and N halves are wired as mirrors, so that each net that floats between its switches
+(the Cs1 top plates tsp and tsn and the trim inner plates) sees the same strays as its
+partner. In the channel below the Cs1 and DAC switches the tracks run sump, tsp, vcmi,
+tsn, sumn between two vss shields. In each trim channel the inner-plate tracks lie between
+two vss tracks, from bank a's bit 4 down to bit 0 and back out through bank b (Design
+failures, Bit 0 step on the extraction). A track and its mirror in one channel span the
+same length, and so do their spines, which sit in mirrored groups with quiet spines around
+them (vtrn, vcm and vtrp around the inner plates, refn, vcmi and refp around the top
+plates). Every trim select has a vss shield on each side, so that the select that pulses
+does not kick the idle one beside it (Design failures, Uneven strays around the floating
+plates). p1 runs behind refp, which covers its whole length, so p1 faces no floating plate
+(Design failures, Clock coupling to the Cs1 top plates). Each bootstrapped switch has a
+row of its own at the bottom, with its boost capacitor at the row's end. The switch's own
+nets climb on short spines between the row and the capacitor rather than in the corridor,
+and the devices on the boosted nets sit nearest the capacitor (Design failures, Boost
+capacitors away from their switches). The cell is 475.2 by 312.7 um.
 
 `signoff/integrator1.toml` (kind analog) judges the drawing alone: DRC in Magic and
 KLayout, LVS, the capacitance-only extraction and the settling row at the four
