@@ -4,7 +4,7 @@
 XMsw out gate in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron about 0.5 kOhm at ss_cold and 1.5 V
 
 * boost capacitor
-XCb top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 102 fF, ten times the gate node
+XCb top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF against about 40 fF of drawn top-plate and gate load
 
 * recharge while off
 XMtop top gate vdd top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on the top plate, the highest node

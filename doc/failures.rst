@@ -991,3 +991,83 @@ weight_error_pct        3.39               2.17
 
 Both columns come from ``signoff sim signoff/jarrah_loop.toml trim_steps --corner tt``
 (2026-12-24). Which of the top plates' strays moved bit 0 was not split out.
+
+
+Bootstrapped switch turn-off order
+----------------------------------
+
+bootsw grounds bot through Mbot on the undelayed onb while its gate is still draining
+through three devices in series, so Min ties the switch input to ground for a fraction of
+a nanosecond at every turn-off. The switches bench now has a turn-off case, a switch
+sampling onto 1 pF through a 1 kOhm source. On the cell as it stands, with Cb at 206 fF
+(``signoff sim signoff/jarrah_loop.toml switches --corner ss_cold`` on the change after
+ef27b06, 2026-12-24), it draws 7.1, 9.2 and 11.5 fC from the source at 0.45, 0.9 and
+1.35 V, and top falls 277 to 299 mV below vdd.
+
+A cell that turns off in order was drawn up and not kept. A local inverter chain raised an
+off node once on had fallen, and a 3 by 3 um MIM kicked pg up to about top, which turned
+Mgt off and a new Mgb on. Mgb took the gate down to bot, so Min and Msw opened while top
+minus gate stayed near the boost voltage. Mtop then pulled top to vdd, and bot was
+grounded last through a weak device on onb delayed in starved stages (2.95 ns at tt,
+1.92 ns at ff_cold and 3.44 ns at ss_cold in a deck of the cell alone). The old cascode
+discharge chain stayed as a reset on the delayed onb, because a cal switch that is never
+turned on gets no kick to clear a power-up with its gate high, and its top cascode was
+written with its body on its source, for an isolated p-well. With integrator1 on the
+schematic the switches bench gave -1.48, -0.82 and -0.23 fC at ss_cold and -1.19 to
++0.29 fC at ff_cold, and Ron 0.43 to 0.52 kOhm. It was not kept for four reasons:
+
+- Top still dipped 138 to 155 mV below vdd at the first turn-on, while the gate charged
+  from top before bot rose, which forward-biases Mtop's source by more than 0.1 V.
+- Decks of the cell alone at ss_cold and ff_cold over 0.3 to 1.35 V still found pg 0.2
+  to 0.5 V above its well while top falls, and |Vgs| or |Vds| up to 1.98 V on three
+  devices at ff_cold.
+- The modulator bench with integrator1 on the schematic gave an x1 common-mode kick in
+  phase 2 of 65.8 mV at tt and 67.0 mV at ff_cold, against 93.6 and 79.8 mV with the old
+  cell in the same configuration. The input grounding is not the main part of that kick,
+  whose source is not traced.
+- The isolated p-well is not drawn, and the drawing must carry the cell's twelve new
+  devices before any bench that holds the extracted integrator1 can run.
+
+The turn-off order, the kick and the planted case that restores the old turn-off stay
+in ``signoff/pending``.
+
+Drawn input switch on-resistance
+--------------------------------
+
+The fourth round of the design review found that the drawing loads each input switch of
+integrator1 with 61 to 82 fF on top and 22 to 35 fF on the gate, against a Cb of 102 fF,
+so the switch keeps only part of its boost. The switches bench now measures the drawn P
+input switch in phase 1 at 1.35 V, by Ohm's law across it while a 20 mV step charges
+Cs1, and the drawn_input_switch_ron row holds it at 1 kOhm at ss_cold. On the drawing and
+cell of 0cf306b it gave 4.15 kOhm (``signoff sim signoff/jarrah_loop.toml switches
+--corner ss_cold``, 2026-12-24), which fails the row. With each Cb beside its switch (top
+plate 26 fF, gate 14 fF) and Cb at 206 fF (10 by 10 um) it gives 0.580 kOhm on the change
+after ef27b06.
+
+Comparator tail node
+--------------------
+
+The starved 0.42/12 clocked tail was one device. The kit's models are quasi-static in
+transient, so its few-fF tail node took a large share of the channel charge at each
+clock edge, and a deck of the comparator alone (buffered clock, 10 fF on q and qb, not
+kept, 2026-12-24) showed it at 6.57 V at tt and 7.04 V at ff_cold. The tail is now twelve
+series 0.42/1 segments, whose nodes peak at 1.01 to 1.08 V at tt and 1.03 to 1.18 V at
+ff_cold. Clock to q for a -5 mV decision after +20 mV went from 10.68 to 11.01 ns at tt
+and from 6.86 to 7.34 ns at ff_cold in the same deck.
+
+Settle bench from an operating point, second attempt
+----------------------------------------------------
+
+The settle bench was again started from an operating point, with the 1 GH paths, KLU
+and the step after three cycles (``signoff sim signoff/jarrah_loop.toml settle``,
+2026-12-24). On 0cf306b, with the common modes checked at the step, it gave 43.97, 65.06
+and 55.94 ns at tt, ss_hot and ss_cold in about 27 CPU s a corner against 86 s, and
+stopped at ff_cold, where x1's common mode was 22 mV from vcm at the step. Read each
+cycle just before p1 falls, the common modes stayed within 5 mV of vcm from the first
+cycle, so the 22 mV is the input switches' turn-off kick of the bootstrapped switch
+above, not the common-mode loop. Checked 3 ns before p1 falls in the step's cycle, with
+Cb at 206 fF and the segmented comparator tail, it ran at ss_hot (65.28 ns) and stopped
+with a time step too small at tt, ss_cold and ff_cold, though each of the two changes
+alone ran at tt (44.23 and 44.12 ns). The default solver stopped at ss_cold at the first
+time point, and Gear with KLU at all three corners tried. The start is too fragile to
+sign off on, so the bench keeps its 24 ramp cycles.
