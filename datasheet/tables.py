@@ -164,12 +164,13 @@ def read_values(path, rows):
 
 
 def parse_status(text, row, where):
-    match = re.fullmatch(r"(not met|not measured|met|measured)((?: (?:on|after) [\w ]+?)?)( \(stretch\))?", text)
+    match = re.fullmatch(r"(not met|missed|not measured|met|measured)((?: (?:on|after) [\w ]+?)?)( \(stretch\))?", text)
     if not match:
-        raise TableError(f"{where}: status '{text}' is none of met, not met, measured and not measured")
+        raise TableError(f"{where}: status '{text}' is none of met, not met, missed, measured and not measured")
     if match.group(3) and not row.stretch:
         raise TableError(f"{where}: table.md marks row {row.name} stretch, the configuration does not")
-    return match.group(1)
+    # signoff says missed for a measured figure outside its limit
+    return "not met" if match.group(1) == "missed" else match.group(1)
 
 
 def read_table(path, rows):
@@ -179,10 +180,11 @@ def read_table(path, rows):
     with open(path) as handle:
         lines = handle.read().splitlines()
 
+    # signoff writes a pipe inside a cell as \|
     def cells(line):
         if not (line.startswith("|") and line.endswith("|")):
             return None
-        return [cell.strip() for cell in line[1:-1].split("|")]
+        return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
     if len(lines) < 2 or cells(lines[0]) != TABLE_HEADER or \
             cells(lines[1]) != ["---"] * len(TABLE_HEADER):

@@ -84,7 +84,8 @@ First review
      - minor
      - dp = p2d and q and not qb, dn = p2d and qb and not q, in ``swdrive``.
      - The modulator bench prints the peak reference current during start-up
-       (``startup_ref_peak_ma``, 0.33 mA at tt, so no DAC short).
+       over the start-up window (``startup_ref_peak_ma``, 0.603 mA at tt against a
+       settled peak of 0.571 mA in the CI run of 795ac5e, so no DAC short).
    * - R9
      - 70 % of a +/-1 V range is 78 % of the real +/-0.9 V one.
      - minor
@@ -269,3 +270,128 @@ its cover:
        ``tests/cases/coefficients_first_cut.txt``) give 2.04 within 0.01, the present
        counts give the coefficient file's own 1.99, and a 5 % change of a2 moves the
        result both ways.
+
+Fourth review
+-------------
+
+The design was read again once the specification was built, as at a review before
+tape-out: every cell netlist, a whole-circuit transient with the switch, summing-node and
+comparator nodes saved, short decks of the drawn input switch and of the comparator, and
+the CPU time of every bench of a CI run. Each case, its fix and its cover. Where the fix
+is not built the case says so, and ``signoff/pending`` lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - bootsw grounds bot on the undelayed onb while its gate still drains through
+       three devices, so Min ties the switch input to ground for about 0.3 ns each
+       cycle. This is most of the x1 common-mode dip of T6 and kicks the input source.
+     - serious
+     - Not built. A cell that turns off in order (boost path open, then the gate
+       discharged to bot, then bot grounded on a delayed onb) was tried and not kept
+       (Design failures, Bootstrapped switch turn-off order).
+     - The switches bench prints the charge drawn from the input at turn-off and top's
+       dip below vdd (``bootsw_qoff_fc_*``, ``bootsw_top_dip_mv_*``), and the modulator
+       bench ``x1_cm_kick_phase2_mv``. Listed in ``signoff/pending``
+       (bootsw_turn_off).
+   * - U2
+     - Device limits were not checked. At ff_cold bootsw's top plate falls 0.60 V below
+       vdd and three of its devices reach 2.05 to 2.10 V.
+     - serious
+     - The ``stress`` bench reads every MOSFET of the whole circuit at ngspice's own time
+       points and six rows hold the kit's limits at ff_cold. They are not met: bootsw,
+       clockgen, swdrive and the comparator's tail segments all exceed them (Design
+       failures, Clock generator and switch drivers past the rails).
+     - ``signoff sim signoff/jarrah_loop.toml stress --corner ff_cold`` and its six rows,
+       listed in ``signoff/pending`` with their figures; ``tests/stress.test`` (a known
+       overstress in both terminal orders, NMOS and PMOS body cases, garbled, short and
+       empty records).
+   * - U3
+     - The drawn input switches lost a third of their boost to 61 to 82 fF on top and
+       22 to 35 fF on the gate, about 5 kOhm at ss_cold and 1.35 V.
+     - serious
+     - Each Cb sits beside its switch in a row of its own (26 fF on top, 14 fF on the
+       gate), and Cb is 206 fF.
+     - The switches bench's drawn case and the ``drawn_input_switch_ron`` row at ss_cold,
+       at most 1 kOhm: 0.580 kOhm on the change, 4.15 kOhm on the drawing and cell of
+       0cf306b (Design failures, Drawn input switch on-resistance).
+   * - U4
+     - The merged extraction wrote mf and no mult on its MIM lines, so each merged array
+       drew one unit's mismatch.
+     - minor
+     - ``layout/merge_fingers.tcl`` writes mult = N beside m = N on every merged line.
+     - ``tests/merge.test`` compares a merged array's spread over four seeds with the
+       same units written separately; the trim bench at tt before and after (Design
+       failures, MIM mismatch on the merged netlist).
+   * - U5
+     - p1 coupled 0.497 fF to tsp and 0.042 fF to tsn, about 0.7 mV of offset at code 16.
+     - minor
+     - The P and N halves of the wiring around the floating plates are drawn as mirrors,
+       with shields (Design failures, Uneven strays around the floating plates).
+     - ``signoff sim signoff/jarrah_loop.toml trim_steps --corner tt``:
+       offset_code16_mv 0.502 against 1.43.
+   * - U6
+     - The comparator's 0.42/12 tail was one quasi-static device whose few-fF tail
+       node read 6 to 7 V.
+     - minor
+     - Twelve series 0.42/1 segments.
+     - The stress bench. In the CI run of 795ac5e no comparator device exceeds 2.35 V
+       of |Vds|, |Vgs| or |Vgd| (a latch device), against 6.98 V on the single tail
+       before, but the segment nodes dip below ground and forward-bias their
+       junctions by up to 0.90 V (the nmos_body_forward row, in ``signoff/pending``).
+   * - U7
+     - startup_ref_peak_ma took its peak over 0 to 5 us, past the end of start-up.
+     - minor
+     - The peak is taken over the cycles that start before startup_us, with the settled
+       peak of the rest of the first 32 cycles beside it.
+     - The modulator bench's ``startup_ref_peak_ma`` and ``settled_ref_peak_ma``.
+   * - U8
+     - The modulator and agreement benches ran the same whole-circuit deck at every
+       corner, and the settle bench spends 24 ramp cycles before its step.
+     - serious
+     - One whole-circuit run a corner (the modulator bench prints agreement_pct), the two
+       configurations side by side, and trim_path's codes in one transient of 168
+       cycles. The settle bench from initial conditions was tried twice and not kept.
+     - The CI's CPU against the tt whole-circuit transient's, which the modulator bench
+       times on its own (``transient_cpu_s``): 25.1 times and 17.2 minutes on 8 cores
+       in the CI run of 795ac5e, stated in the README with its per-bench times.
+   * - V1
+     - Discharging the gate before bot is grounded, while Mgt still conducts, drains
+       Cb through Min into the input.
+     - serious
+     - Part of U1's fix, not built.
+     - As U1.
+   * - V2
+     - A row of (1 kOhm + Ron) x Cs1 under 10 ns allows 9 kOhm and passes the old drawing.
+     - serious
+     - The row holds Ron at 1 kOhm.
+     - ``drawn_input_switch_ron``, which the old drawing's 4.15 kOhm fails.
+   * - V3
+     - One 0.3 V forward limit judged PMOS wells at three times their documented 0.1 V,
+       and no reverse limit saw the gate-discharge cascode over a grounded p-well.
+     - serious
+     - Per-polarity Vbs rows from the kit's documentation. The cascode's isolated well
+       or written exception is not built.
+     - The nmos_body_reverse row (-2.38 V on that cascode at ff_cold in the CI run of
+       795ac5e) and the other body rows, in ``signoff/pending``.
+   * - V4
+     - A stress run on the modulator stimulus never switches the cal switches and steps
+       over 0.3 ns peaks with a 1 ns record.
+     - serious
+     - cal = 1 from the supply ramp for 10 cycles, then 30 cycles of full-scale
+       overload, at ngspice's own time points.
+     - ``benches/stress.sp``; its post script prints x1 and x2 after cal is released
+       (x2 reaches 1.62 V differential in the CI run of 795ac5e).
+   * - V5
+     - The first cost cuts reached about 31 times, not 30, and timing the whole
+       modulator bench would flatter the ratio.
+     - serious
+     - The divisor is the whole-circuit transient alone, timed inside the bench.
+     - ``transient_cpu_s``; the ratio of the CI run of 795ac5e in the README (25.1).

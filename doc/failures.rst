@@ -841,6 +841,17 @@ bit 4 against 16 times bit 0                   -18.2 to +15.8 %     -9.3 to +16.
 offset_after_mv, greatest                      0.923                0.974
 =============================================  ===================  ===================
 
+In the CI run of 795ac5e, with the halves of the wiring drawn as mirrors and every trim
+select between shields (Uneven strays around the floating plates), Cb at 206 fF and the
+segmented comparator tail, the same figures at tt were: offset_before_mv mean 0.270 and
+sigma 1.261 mV (-2.872 to 2.597), the bit 0 step 1.007 mV with 3.1 % of sigma, bits 1 to
+4 at 5.3, 4.2, 0.7 and 0.8 %, bit 3 against 8 times bit 0 -6.9 to +6.2 % and bit 4
+against 16 times bit 0 -6.5 to +4.5 %, and offset_after_mv 1.273 mV at most. The step
+errors fell to about a third with these changes. The likely reason is that an idle trim
+select is no longer kicked by its switching neighbour, but the changes were not run one
+at a time over the samples, so that is not shown. The worst offset after trim rose, and
+that is not traced.
+
 The offset spread is set by the OTA1 input pair, and the mean moved with the clock
 coupling below. The spread of the small bits fell by about a tenth, but a trim unit of
 about 1.03 um has about 0.4 % of sigma in the kit's model (0.092 % for the 4.85 um unit of
