@@ -2,8 +2,16 @@
 source [file join [file dirname [info script]] .. tcl stress.tcl]
 
 set folder $env(SIGNOFF_DIR)
-# cal falls here in benches/stress.sp
-set cal_end 1.953125e-6
+
+# the time at which cal falls, from the deck as it ran
+set channel [open [file join $folder run.sp] r]
+set deck [read $channel]
+close $channel
+if {![regexp -line {^\.param cal_end = ([0-9.eE+-]+)(u|n)?\s*$} $deck -> value suffix]
+        || ![string is double -strict $value]} {
+    error "stress: the run's deck gives no '.param cal_end = TIME'"
+}
+set cal_end [expr {$value * [dict get {u 1e-6 n 1e-9 {} 1.0} $suffix]}]
 
 proc time_text {t} {
     format "%.3f ns" [expr {1e9 * $t}]
