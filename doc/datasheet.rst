@@ -139,7 +139,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the CI run of commit 795ac5e on 2026-12-24
-(``signoff run signoff/jarrah_loop.toml`` on a clean clone, verdict SIGNOFF PASS). The worst figure is taken over the four sign-off
+(``signoff run signoff/jarrah_loop.toml`` on a clean clone, verdict SIGNOFF OPEN, because the
+six device-limit rows of the stress bench are not met). The worst figure is taken over the four sign-off
 corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, slow passives), ss_cold (1.71 V, -40 C,
 slow passives) and ff_cold (1.89 V, -40 C, fast passives). Rows at a single corner name it.
 The From column gives the specification's label: M for the real-number model with its
